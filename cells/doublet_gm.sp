@@ -1,0 +1,89 @@
+.subckt doublet_gm inp inn outp outn senp senn vcm vtail vload en enb vdda vssa
+
+* PAIR A, 4:1
+* selft=0 on every HBT: the kit's self-heating node gives NaN at zero current, and no unit heats by more than about 1 K
+xq1 outn inp e1 vssa npn13G2 Nx=1 selft=0 ; unit HBT, I_EE/10 at balance
+xq2 outn inp e2 vssa npn13G2 Nx=1 selft=0
+xq3 outn inp e3 vssa npn13G2 Nx=1 selft=0
+xq4 outn inp e4 vssa npn13G2 Nx=1 selft=0
+xq5 outp inn e5 vssa npn13G2 Nx=1 selft=0
+xr1 e1 ea vssa rppd w=2u l=14.5u ; R_E for k = 1.5 at I_EE/10
+xr2 e2 ea vssa rppd w=2u l=14.5u
+xr3 e3 ea vssa rppd w=2u l=14.5u
+xr4 e4 ea vssa rppd w=2u l=14.5u
+xr5 e5 ea vssa rppd w=2u l=14.5u
+
+* PAIR B, 1:4
+xq6 outn inp e6 vssa npn13G2 Nx=1 selft=0
+xq7 outp inn e7 vssa npn13G2 Nx=1 selft=0
+xq8 outp inn e8 vssa npn13G2 Nx=1 selft=0
+xq9 outp inn e9 vssa npn13G2 Nx=1 selft=0
+xq10 outp inn e10 vssa npn13G2 Nx=1 selft=0
+xr6 e6 eb vssa rppd w=2u l=14.5u
+xr7 e7 eb vssa rppd w=2u l=14.5u
+xr8 e8 eb vssa rppd w=2u l=14.5u
+xr9 e9 eb vssa rppd w=2u l=14.5u
+xr10 e10 eb vssa rppd w=2u l=14.5u
+
+* TAI2u
+xmta1 ea tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
+xmta2 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmta3 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmta4 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb1 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb2 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb3 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb4 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
+cwe ea eb 15f ; wire load
+
+* FED-FORWARD LOADS
+xmlp1 outp lg vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16
+xmlp2 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp3 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp4 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp5 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp6 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp7 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln1 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln2 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln3 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln4 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln5 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln6 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmln7 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+
+* CM SENSE
+xrsp senp cmx vssa rppd w=0.5u l=600u ; 2 x 312k, keeps Gm/go near 300
+xrsn senn cmx vssa rppd w=0.5u l=600u
+xcsp senp cmx cap_cmim w=6u l=6u ; bypass for the CM loop
+xcsn senn cmx cap_cmim w=6u l=6u
+
+* CMFB
+xmct ct tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
+xmcs vdda cmx ct vssa sg13_hv_nmos w=20u l=1u ; wide for CM gain in overload
+xmcr cd vcm ct vssa sg13_hv_nmos w=20u l=1u
+xmcd cd cd vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16 at balance
+xmcp outp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
+xmcn outn cd vdda vdda sg13_hv_pmos w=10u l=2u
+
+* CM LOOP COMPENSATION
+xccp outp vssa cap_cmim w=8u l=8u ; sets the CM crossover below the mirror pole
+xccn outn vssa cap_cmim w=8u l=8u
+
+* OUTPUT CLAMP
+xqcp outp outp outn vssa npn13G2 Nx=1 selft=0 ; one VBE of differential swing
+xqcn outn outn outp vssa npn13G2 Nx=1 selft=0
+
+* ENABLE SWITCHES
+xmst tg en vtail vssa sg13_hv_nmos w=2u l=0.5u ; gate line only, no DC current
+xmpt tg enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmsl lg enb vload vdda sg13_hv_pmos w=2u l=0.5u
+xmpl lg en vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmpc cd en vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrating node
+xmopp outp en vcm vdda sg13_hv_pmos w=1u l=0.5u
+xmonn outn enb vcm vssa sg13_hv_nmos w=1u l=0.5u
+xmopn outn en vcm vdda sg13_hv_pmos w=1u l=0.5u
+ctg tg vssa 20f ; wire load
+clg lg vdda 20f ; wire load
+.ends

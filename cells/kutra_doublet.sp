@@ -1,0 +1,57 @@
+.subckt kutra_doublet inp inn outp outn vcm vref pd code4 code3 code2 code1 code0 bias_en filter_en cal_en rst chop strobe
++ cmp supply_ok vdda vssa vddd vddl vssd
+
+* LOGIC SUPPLY SWITCH
+* The controller's flops leak about 70 nA each at ff and 125 C, so the whole VDDD side of the IP and the
+* controller (on vddl) are switched off in power-down. The monitor watches vddl, so the controller stays in
+* reset until its own supply is valid again.
+xheader vddl pd vddd vddd sg13_hv_pmos w=120u l=0.45u ng=12   ; thick oxide, off leakage in pA
+xdecap vddl vssd cap_cmim w=36u l=36u                          ; 2 pF, the controller's switching charge
+
+* SUPPLY MONITOR AND DOWN-SHIFTERS
+xmon vok vdda vddl vssa vddd_monitor
+xdnok vok supply_ok vdda vddl vssa level_down
+xdncmp cmpa cmp vdda vddl vssa level_down
+
+* INTERFACE BUFFERS AND UP-SHIFTERS
+xbc0 c0d code0 vddl vssd sg13g2_buf_1
+xbc1 c1d code1 vddl vssd sg13g2_buf_1
+xbc2 c2d code2 vddl vssd sg13g2_buf_1
+xbc3 c3d code3 vddl vssd sg13g2_buf_1
+xbc4 c4d code4 vddl vssd sg13g2_buf_1
+xbbias biasd bias_en vddl vssd sg13g2_buf_1
+xbfilt filtd filter_en vddl vssd sg13g2_buf_1
+xbcal cald cal_en vddl vssd sg13g2_buf_1
+xbrst rstd rst vddl vssd sg13g2_buf_1
+xbchop chopd chop vddl vssd sg13g2_buf_1
+xbstr strd strobe vddl vssd sg13g2_buf_1
+xuc0 c0d b0 b0n vok vdda vddl vssa level_up
+xuc1 c1d b1 b1n vok vdda vddl vssa level_up
+xuc2 c2d b2 b2n vok vdda vddl vssa level_up
+xuc3 c3d b3 b3n vok vdda vddl vssa level_up
+xuc4 c4d b4 b4n vok vdda vddl vssa level_up
+xubias biasd ben benn vok vdda vddl vssa level_up
+xufilt filtd fen fenn vok vdda vddl vssa level_up
+xucal cald cen cenn vok vdda vddl vssa level_up
+xurst rstd rsta rstan vok vdda vddl vssa level_up
+xuchop chopd chopa chopan vok vdda vddl vssa level_up
+xustr strd stra stran vok vdda vddl vssa level_up
+
+* BIAS, COMMON MODE AND TRIM
+xptat ben itail icm ibuf icmp vdda vssa ptat_bias
+xcm ben icm vcm vdda vssa cm_ref
+xdac b0 b1 b2 b3 b4 cen fen itail vtail vload vdda vssa tail_dac
+
+* SIGNAL PATH
+xfilter inp inn n2p n2n vcm vtail vload fen fenn vdda vssa biquad
+xbuffer n2p n2n outp outn fen ibuf vdda vssa out_buffer
+
+* CALIBRATION
+xreplica vcm vref vtail vload cen cenn rsta chopa chopan rampp rampn thp thn vdda vssa replica
+xcmp rampp rampn thp thn rsta stra cen cmpa icmp vdda vssa comparator
+
+* WIRE LOAD
+cwvtail vtail vssa 100f
+cwvload vload vssa 100f
+cwvcm vcm vssa 100f
+.ends kutra_doublet

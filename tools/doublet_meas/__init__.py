@@ -1,0 +1,1 @@
+"""Measurement code shared by the kutra-doublet benches and make targets."""
