@@ -71,6 +71,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "Open items (signoff/pending):"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \

@@ -41,9 +41,9 @@ xdut inp inn outp outn vcm vref pd code4 code3 code2 code1 code0 bias_en filter_
 
 * INPUT: 30 MV, THEN 300 MV
 vdiff diff 0 pwl(0 15m 3.5u 15m 3.52u 150m)
-einp inp_source 0 vcm diff 1
+binp inp_source 0 v = v(vcm) + v(diff)
 rinp inp_source inp 100
-einn inn_source 0 vcm diff -1
+binn inn_source 0 v = v(vcm) - v(diff)
 rinn inn_source inn 100
 
 * REFERENCE AND LOADS

@@ -1,8 +1,10 @@
 .subckt out_buffer inp inn outp outn en ibuf vdda vssa
 
 * ENABLE INVERTER
-xmpinv enb en vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmpinv enb en vdda vdda sg13_hv_pmos w=2u l=0.5u
 xmninv enb en vssa vssa sg13_hv_nmos w=0.5u l=0.5u
+xmpdel endel enb vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmndel endel enb vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 
 * IBUF INPUT
 * The series switch lets the ptat_bias output float up while the buffer is off, so no current flows.
@@ -26,8 +28,10 @@ xmsn6 outn ndb vssa vssa sg13_hv_nmos w=5u l=1u
 * INPUT SWITCHES
 * The bases are cut from the filter nodes when off, because those are held at VCM in standby
 * and would otherwise forward-bias the base-emitter junctions into the output clamps.
-xmip bp en inp vssa sg13_hv_nmos w=12u l=0.45u
-xmin bn en inn vssa sg13_hv_nmos w=12u l=0.45u
+* They switch one inverter after the collector node, so ncol falls before the followers lose
+* their current at turn-off and rises before they draw it at turn-on.
+xmip bp endel inp vssa sg13_hv_nmos w=12u l=0.45u
+xmin bn endel inn vssa sg13_hv_nmos w=12u l=0.45u
 
 * FOLLOWERS
 * selft=0 on every HBT: the kit's self-heating node gives NaN at zero current, and no unit heats by more than about 1 K
@@ -48,9 +52,11 @@ xqr nq nq ecm vssa npn13G2 Nx=1 selft=0                    ; restores the follow
 xmfol vdda ng ncol vssa sg13_hv_nmos w=96u l=0.5u ng=8
 
 * POWER-DOWN CLAMPS
-xmoffd ndb enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffd ndb enb vssa vssa sg13_hv_nmos w=1u l=2u       ; slower than xmoffg, see below
 xmoffs npst en vdda vdda sg13_hv_pmos w=2u l=0.5u
-xmoffg ng enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+* The follower gate must fall before the sinks stop. A follower that loses its current first
+* lifts ncol by its VGS step and gave the output HBTs 1.75 V VCE at turn-off.
+xmoffg ng enb vssa vssa sg13_hv_nmos w=8u l=0.5u
 xmoffc ncol enb vssa vssa sg13_hv_nmos w=2u l=0.5u
 xmoffbp bp enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffbn bn enb vssa vssa sg13_hv_nmos w=1u l=0.5u

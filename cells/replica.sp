@@ -1,4 +1,4 @@
-.subckt replica vcm vref vtail vload en enb rst chop chopb rampp rampn thp thn vdda vssa
+.subckt replica vcm vref vtail vload en enb rst rstb chop chopb rampp rampn thp thn vdda vssa
 
 * REFERENCE CURRENT
 * Only the string's ratio sets the ramp threshold, so I_REF needs no precision.
@@ -55,6 +55,10 @@ xmo4 o5n chop rampp vssa sg13_hv_nmos w=8u l=0.45u
 * INTEGRATING CAPACITOR AND RESET
 xcr rampp rampn cap_cmim w=47.6u l=47.6u                  ; C_R, set with the ratio for 20 MHz
 xmrst rampp rst rampn vssa sg13_hv_nmos w=40u l=0.45u ; low on-resistance: G5 drives it during reset
+* Half-size dummies take back the reset switch's channel charge when it opens. Without them the
+* ramp common mode dropped by about 0.3 V at each release and the comparator HBTs saw 1.59 V.
+xmdp rampp rstb rampp vssa sg13_hv_nmos w=20u l=0.45u
+xmdn rampn rstb rampn vssa sg13_hv_nmos w=20u l=0.45u
 
 * WIRE LOAD
 cwp rampp vssa 20f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 and N2, which changed the architecture and are reviewed here the same way. Each row names the test or run that covers it and whether that run exists now.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 to N3, which changed the architecture and are reviewed here the same way. Each row names the test or run that covers it and whether that run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - A unit rppd emitter resistor on every HBT, with I_unit R_E / VT near 1.5 (see S4).
      - Row fc_mismatch, ten fixed-seed samples of the calibration testbench.
-     - Runs in CI. Judged when corners and mismatch are closed.
+     - Runs in CI and misses (19.32 to 21.16 MHz, sigma 3.2 %, see the fc_mismatch runs note). Judged when corners and mismatch are closed.
    * - R2
      - The same row: G5's offset (2.1 mV sigma) against a 20 mV V_R moves the code by 10 %, the preamplifier's 5.2 mV against 200 mV by 2.6 %.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - The buffer and the comparator each make their own collector node from their own input common mode plus 0.3 V, switched with the block.
      - Row vce_max, stress testbench with a standby dwell and every mode.
-     - Testbench runs. The comparator still exceeds the limit (see pending list).
+     - Covered now. The comparator no longer sets the highest VCE (see N3 for what does).
    * - R5
      - vce_max at slow_cold during calibration, and a 2 % error from G5 running off the filter's common mode.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Low-impedance drivers on V_TAIL and V_LOAD.
      - tail_dac full-scale step, settling time recorded beside its testbench.
-     - First cut settled in about 100 ns against 40 ns. Open.
+     - The first-cut DAC settles a full-scale step in about 55 ns on V_TAIL and 96 ns on V_LOAD against 40 ns (dac_step testbench at typical). Open and on the pending list.
    * - R9
      - fc_calibrated at fast_hot: truncation error and the buffer pole.
      - medium
@@ -115,3 +115,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - selft=0 on every npn13G2. The largest self-heating error is about 1.3 K.
      - Every whole-circuit testbench starts in power-down.
      - Covered now.
+   * - N3
+     - vce_max at slow_cold and 3.6 V on a wake-up from power-down: the reset release waits for the VDDD monitor, so the bias, VCM and the filter start together. Node 2 rose to 1.77 V while node 1 was near 0.6 V, and G3's HBTs saw 1.72 V.
+     - high
+     - filter_en and cal_en rise twelve cycles after en is seen, once VCM has settled, so the integrating nodes start from VCM. The trials still start after 24 cycles.
+     - Row vce_max; the logic testbench checks the twelve cycles.
+     - Covered now. The highest VCE is now in G2 at the filter start at typical and 3.6 V, about 25 mV under the limit, so the crossing runs must look at it.

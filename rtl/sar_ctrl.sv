@@ -1,7 +1,8 @@
 // Successive-approximation controller that trims the doublet tail current at every wake-up.
 module sar_ctrl #(
     parameter logic [4:0] NOMINAL_CODE = 5'd9,  // tail DAC code of I_EE0
-    parameter int BIAS_WAIT = 24                // cycles for bias and VCM to settle
+    parameter int BIAS_WAIT = 24,               // cycles from en to the first trial
+    parameter int FILTER_WAIT = 12              // cycles from en to filter and replica on
 ) (
     input  logic       clk,
     input  logic       pd,        // power-down, asynchronous
@@ -105,20 +106,28 @@ module sar_ctrl #(
           if (en_seen) begin
             state      <= BIAS;
             wait_count <= '0;
-            filter_en  <= 1'b1;
-            cal_en     <= 1'b1;
           end
         end
 
+        // The filter and replica start once VCM has settled, from nodes held at VCM. Started
+        // together with the bias from power-down, the integrating nodes overshoot VCM and the
+        // HBTs of G3 see over 1.7 V.
         BIAS: begin
           if (!en_seen) state <= STANDBY;
-          else if (wait_count == 5'(BIAS_WAIT - 1)) begin
-            state     <= TRIAL;
-            phase     <= '0;
-            bit_index <= 3'd4;
-            result    <= 5'b10000;
-            rst       <= 1'b1;
-          end else wait_count <= wait_count + 5'd1;
+          else begin
+            if (wait_count == 5'(FILTER_WAIT - 1)) begin
+              filter_en <= 1'b1;
+              cal_en    <= 1'b1;
+            end
+
+            if (wait_count == 5'(BIAS_WAIT - 1)) begin
+              state     <= TRIAL;
+              phase     <= '0;
+              bit_index <= 3'd4;
+              result    <= 5'b10000;
+              rst       <= 1'b1;
+            end else wait_count <= wait_count + 5'd1;
+          end
         end
 
         TRIAL: begin

@@ -57,13 +57,23 @@ module sar_ctrl_tb;
 
   task automatic calibrate(input real value, input int max_cycles, input string name);
     int cycles;
+    int filter_on, replica_on, first_reset;
     target = value;
     high_rst = 0; high_chop = 0; high_strobe = 0; trials = 0;
     cycles = 0;
+    filter_on = -1; replica_on = -1; first_reset = -1;
     while (!cal_done && cycles < max_cycles) begin
       @(posedge clk);
       cycles++;
+      #1;
+      if (filter_en && filter_on < 0) filter_on = cycles;
+      if (cal_en && replica_on < 0) replica_on = cycles;
+      if (rst && first_reset < 0) first_reset = cycles;
     end
+    check(filter_on >= 12 && replica_on >= 12,
+          $sformatf("%s: filter on after %0d cycles and replica after %0d, at least 12 for VCM", name, filter_on, replica_on));
+    check(filter_on > 0 && filter_on < first_reset && replica_on > 0 && replica_on < first_reset,
+          $sformatf("%s: filter and replica on before the first trial", name));
     check(cal_done, {name, ": cal_done within the cycle budget"});
     #1;
     check(code == expected_code(value), $sformatf("%s: code %0d for target %0.2f, expected %0d", name, code, value, expected_code(value)));
