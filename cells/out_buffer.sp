@@ -1,7 +1,7 @@
 .subckt out_buffer inp inn outp outn en ibuf vdda vssa
 
 * ENABLE INVERTER
-xmpinv enb en vdda vdda sg13_hv_pmos w=2u l=0.5u
+xmpinv enb en vdda vdda sg13_hv_pmos w=1u l=0.5u
 xmninv enb en vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 xmpdel endel enb vdda vdda sg13_hv_pmos w=1u l=0.5u
 xmndel endel enb vssa vssa sg13_hv_nmos w=0.5u l=0.5u
@@ -52,11 +52,9 @@ xqr nq nq ecm vssa npn13G2 Nx=1 selft=0                    ; restores the follow
 xmfol vdda ng ncol vssa sg13_hv_nmos w=96u l=0.5u ng=8
 
 * POWER-DOWN CLAMPS
-xmoffd ndb enb vssa vssa sg13_hv_nmos w=1u l=2u       ; slower than xmoffg, see below
+xmoffd ndb enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffs npst en vdda vdda sg13_hv_pmos w=2u l=0.5u
-* The follower gate must fall before the sinks stop. A follower that loses its current first
-* lifts ncol by its VGS step and gave the output HBTs 1.75 V VCE at turn-off.
-xmoffg ng enb vssa vssa sg13_hv_nmos w=8u l=0.5u
+xmoffg ng enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffc ncol enb vssa vssa sg13_hv_nmos w=2u l=0.5u
 xmoffbp bp enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffbn bn enb vssa vssa sg13_hv_nmos w=1u l=0.5u

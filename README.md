@@ -15,27 +15,27 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-All figures come from the schematic. No cell is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. They were made by `signoff run signoff/doublet.toml` on the project as committed (verdict SIGNOFF OPEN). Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
+Every circuit figure comes from the schematic, and the logic rows from the RTL. No cell is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. They were made by one `signoff run signoff/doublet.toml` on the project as committed (verdict SIGNOFF OPEN), and the table names the testbench behind each row. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
 
-| row | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| fc_calibrated, corner after calibration | 19 to 21 MHz | 20.32 (code 10) | 20.14 (code 24) | 20.40 (code 3) | met |
-| fc_calibrated_2pct (stretch) | 19.6 to 20.4 MHz | 20.32 | 20.14 | 20.40 | met |
-| fc_mismatch, ten samples at typical | 19 to 21 MHz | 19.32 to 21.16 | | | not met, two samples above 21 MHz |
-| wakeup_time, pd edge to cal_done with the output within 1 % | at most 2.0 us | 1.43 | 1.63 | 1.35 | met |
-| function_typical, function_corners, DC gain after wake-up | -0.5 to 0.5 dB | -0.21 | -0.20 | -0.21 | met |
-| hd3, 30 mV peak at 2 MHz | at most -40 dBc | -60.2 | -53.5 | -67.5 | met |
-| output_noise_schematic, 10 kHz to 100 MHz | at most 150 uV | 85.8 | 74.4 | 101.6 | met |
-| output_noise, on the extracted cell | at most 150 uV | 85.8 | 74.4 | 101.6 | met on the schematic only, no layout yet |
-| enabled_current, both supplies | at most 1.7 mA | 1.54 | | | met |
-| powerdown_current, both supplies, clock running | at most 2 uA | | | 0.64 | met |
-| vce_max, every npn13G2 at 3.6 V | at most 1.5 V | 1.476 | 1.340 | 1.473 | met |
-| cmfb_phase_margin, two cells on each node | at least 45 deg | 54.2 | 56.8 | 52.3 | met |
-| bias_startup, after enable and after a supply ramp | at most 400 ns | 149.6 | 149.2 | 153.3 | met |
-| logic_bench, failed checks of 281 | 0 | 0 | | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
-| model_hd3_agreement, model_hd3_50dbc | within 3 dB, at most -50 dBc | | | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | not built |
+| row | limit | typical | slow_cold | fast_hot | testbench, source | status |
+|---|---|---|---|---|---|---|
+| fc_calibrated, corner after calibration | 19 to 21 MHz | 20.32 (code 10) | 20.14 (code 24) | 20.40 (code 3) | calibration, schematic | met |
+| fc_calibrated_2pct (stretch) | 19.6 to 20.4 MHz | 20.32 | 20.14 | 20.40 | calibration, schematic | met |
+| fc_mismatch, ten samples at typical | 19 to 21 MHz | 19.32 to 21.16 | | | calibration with mismatch, schematic | not met, two samples above 21 MHz |
+| wakeup_time, pd edge to cal_done with the output within 1 % | at most 2.0 us | 1.43 | 1.63 | 1.35 | wakeup, schematic | met |
+| function_typical, function_corners, DC gain after wake-up | -0.5 to 0.5 dB | -0.21 | -0.20 | -0.21 | wakeup, schematic | met |
+| hd3, 30 mV peak at 2 MHz | at most -40 dBc | -60.2 | -53.5 | -67.5 | hd3, schematic | met |
+| output_noise_schematic, 10 kHz to 100 MHz | at most 150 uV | 85.8 | 74.4 | 101.6 | noise_schematic, schematic | met |
+| output_noise, on the extracted cell | at most 150 uV | 85.8 | 74.4 | 101.6 | noise, schematic (no layout yet) | met on the schematic only |
+| enabled_current, both supplies | at most 1.7 mA | 1.54 | | | supply_on, schematic | met |
+| powerdown_current, both supplies, clock running | at most 2 uA | | | 0.64 | supply_off, schematic with the logic on standard-cell transistors | met |
+| vce_max, every npn13G2 at 3.6 V | at most 1.5 V | 1.476 | 1.339 | 1.473 | stress, schematic | met |
+| cmfb_phase_margin, two cells on each node | at least 45 deg | 54.2 | 56.8 | 52.3 | cmfb, schematic | met |
+| bias_startup, after enable and after a supply ramp | at most 400 ns | 149.6 | 149.2 | 153.3 | startup, schematic | met |
+| logic_bench, failed checks of 281 | 0 | 0 | | | logic, RTL in Icarus Verilog | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic_reset, RTL in Icarus Verilog | met |
+| model_hd3_agreement, model_hd3_50dbc | within 3 dB, at most -50 dBc | | | | model, not built | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | flow, not built | not built |
 
 Rows that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
@@ -61,6 +61,8 @@ Each testbench's CPU time at typical was taken from one `signoff sim` run per te
 | startup | 3 corners | 11 s |
 | cmfb | 3 corners | 6 s |
 | logic, logic_reset | once each | 1 s each |
+
+supply_on runs the same deck as wakeup at typical, because the enabled-current row reads a testbench of its own, and the calibration testbench repeats the wake-up transient before its .ac run. Both repeats are in the total below.
 
 From these, a whole `signoff run` takes about 90 CPU minutes in 38 runs, of which the calibration testbench is 41 minutes. Its spec check took 878 s of wall time on the 8 cores of this machine, so about 45 minutes are to be expected on 2 cores.
 

@@ -6,4 +6,4 @@ In the stress testbench at fast_hot the collector node ncol of the output follow
 
 ## Fix
 
-A first try widened the gate pull-down from 1 um to 8 um and lengthened the sink gate pull-down to 2 um. It only brought the peak down to 1.71 V (stress testbench, fast_hot), because the base cut still came first. The input switches now take their gate from a second inverter, so the bases are cut a gate delay after ncol starts to fall, and connected a gate delay after it has risen at turn-on. The buffer alone at fast_hot and 3.6 V, stepped off and on with a 0.33 V differential input held, then peaks at 1.18 V against 1.14 V in steady state (buffer_off block testbench, `make block BENCH=buffer_off CORNER=fast_hot`), and in the stress testbench the buffer is no longer the highest device.
+A first try widened the gate pull-down from 1 um to 8 um and lengthened the sink gate pull-down to 2 um. It only brought the peak down to 1.71 V (stress testbench, fast_hot), because the base cut still came first, and it was taken out again. The input switches now take their gate from a second inverter, so the bases are cut a gate delay after ncol starts to fall, and connected a gate delay after it has risen at turn-on. The buffer alone at fast_hot and 3.6 V, stepped off and on with a 0.33 V differential input held, then peaks at 1.18 V against 1.14 V in steady state (buffer_off block testbench, `make block BENCH=buffer_off CORNER=fast_hot`), and in the stress testbench the buffer is no longer the highest device.
