@@ -36,6 +36,12 @@ xmon_b vok_b vdda_b vddd_b 0 vddd_monitor
 xbuf_b in_b vddd_b vddd_b 0 sg13g2_buf_1
 xup_b in_b out_b outb_b vok_b vdda_b vddd_b 0 level_up
 
+* VDDD SWITCHED ON WITH VDDA UP
+* The IP's logic supply switch closes in a few nanoseconds when pd falls.
+vdda_r vdda_r 0 {vdd}
+vddd_r vddd_r 0 pwl(0 0 200n 0 202n {vddd})
+xmon_r vok_r vdda_r vddd_r 0 vddd_monitor
+
 * STATIC CURRENT
 * Eleven up-shifters, two down-shifters and the monitor on their own supplies, every input low.
 vdda_s vdda_s 0 {vdd}
@@ -70,7 +76,7 @@ xc in vss cap_cmim w=3.6u l=3.6u
 .control
 save v(vdda) v(vddd) v(stim_r) v(in_up) v(out_up) v(outb_up) v(in_down) v(out_down) v(vok)
 + v(vdda_a) v(vddd_a) v(vok_a) v(out_a) v(outb_a) v(vdda_b) v(vddd_b) v(vok_b) v(out_b)
-+ i(vdda_s) i(vddd_s) i(vdda_m) i(vddd_m)
++ i(vdda_s) i(vddd_s) i(vdda_m) i(vddd_m) v(vdda_r) v(vok_r)
 set failures = 0
 
 * DELAYS
@@ -117,6 +123,20 @@ let i_static_ua = -(ia_s + id_s)*1e6
 let i_monitor_ua = -(ia_m + id_m)*1e6
 echo "i_static_ua = $&i_static_ua"
 echo "i_monitor_ua = $&i_monitor_ua"
+
+* RELEASE AFTER THE SWITCH CLOSES
+tran 0.2n 1.2u
+meas tran vdd_r find v(vdda_r) at=1n
+let half_r = vdd_r/2
+meas tran t_release when v(vok_r)=half_r rise=1
+if t_release > 200n
+  let release_ns = (t_release - 200n)*1e9
+  echo "t_release_ns = $&release_ns"
+else
+  let count = $failures + 1
+  set failures = "$&count"
+  echo "monitor release not measured"
+end
 
 * SUPPLY RAMPS
 tran 10n 20u

@@ -47,7 +47,7 @@ xfilter inp inn n2p n2n vcm vtail vload fen fenn vdda vssa biquad
 xbuffer n2p n2n outp outn fen ibuf vdda vssa out_buffer
 
 * CALIBRATION
-xreplica vcm vref vtail vload cen cenn rsta rstan chopa chopan rampp rampn thp thn vdda vssa replica
+xreplica vcm vref vtail vload cen cenn rsta rstan chopa chopan stra rampp rampn thp thn vdda vssa replica
 xcmp rampp rampn thp thn rsta stra cen cmpa icmp vdda vssa comparator
 
 * WIRE LOAD

@@ -1,4 +1,4 @@
-.subckt replica vcm vref vtail vload en enb rst rstb chop chopb rampp rampn thp thn vdda vssa
+.subckt replica vcm vref vtail vload en enb rst rstb chop chopb strobe rampp rampn thp thn vdda vssa
 
 * REFERENCE CURRENT
 * Only the string's ratio sets the ramp threshold, so I_REF needs no precision.
@@ -45,12 +45,25 @@ xmi4 vrp chop g5n vssa sg13_hv_nmos w=2u l=0.45u
 * REPLICA TRANSCONDUCTOR
 xg5 g5p g5n o5p o5n o5p o5n vcm vtail vload en enb vdda vssa doublet_gm
 
+* HOLD GATES
+* Both output paths open while strobe is high, so the comparator judges a held ramp. chop stays
+* high through strobe, and the two paths go through equal NOR gates so the mid-window swap stays
+* symmetric.
+xpsa1 psa strobe vdda vdda sg13_hv_pmos w=2u l=0.45u
+xpsa2 straight chop psa vdda sg13_hv_pmos w=2u l=0.45u
+xnsa1 straight chop vssa vssa sg13_hv_nmos w=1u l=0.45u
+xnsa2 straight strobe vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpcr1 pcr strobe vdda vdda sg13_hv_pmos w=2u l=0.45u
+xpcr2 cross chopb pcr vdda sg13_hv_pmos w=2u l=0.45u
+xncr1 cross chopb vssa vssa sg13_hv_nmos w=1u l=0.45u
+xncr2 cross strobe vssa vssa sg13_hv_nmos w=1u l=0.45u
+
 * OUTPUT CHOPPER
 * Swapped together with the input, so the signal keeps its sign and G5's offset reverses.
-xmo1 o5p chopb rampp vssa sg13_hv_nmos w=8u l=0.45u
-xmo2 o5n chopb rampn vssa sg13_hv_nmos w=8u l=0.45u
-xmo3 o5p chop rampn vssa sg13_hv_nmos w=8u l=0.45u
-xmo4 o5n chop rampp vssa sg13_hv_nmos w=8u l=0.45u
+xmo1 o5p straight rampp vssa sg13_hv_nmos w=8u l=0.45u
+xmo2 o5n straight rampn vssa sg13_hv_nmos w=8u l=0.45u
+xmo3 o5p cross rampn vssa sg13_hv_nmos w=8u l=0.45u
+xmo4 o5n cross rampp vssa sg13_hv_nmos w=8u l=0.45u
 
 * INTEGRATING CAPACITOR AND RESET
 xcr rampp rampn cap_cmim w=47.6u l=47.6u                  ; C_R, set with the ratio for 20 MHz

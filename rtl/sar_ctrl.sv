@@ -72,7 +72,7 @@ module sar_ctrl #(
 
   state_t state;
   logic [4:0] wait_count;
-  logic [2:0] phase;       // 0-1 reset, 2-3 integrate, 4-5 chopped, 6 strobe
+  logic [2:0] phase;       // 0-1 reset, 2-3 integrate, 4-5 chopped, 6 strobe with the ramp held
   logic [2:0] bit_index;
   logic [4:0] result;
 
@@ -152,9 +152,11 @@ module sar_ctrl #(
               rst <= 1'b1;
             end
           end else begin
+            // chop stays high through strobe, so that the replica's hold (chop and not strobe)
+            // opens its output switches on the strobe edge alone, with no race against chop.
             phase  <= phase + 3'd1;
             rst    <= (phase + 3'd1) < 3'd2;
-            chop   <= (phase + 3'd1) >= 3'd4 && (phase + 3'd1) < LAST_PHASE;
+            chop   <= (phase + 3'd1) >= 3'd4;
             strobe <= (phase + 3'd1) == LAST_PHASE;
           end
         end

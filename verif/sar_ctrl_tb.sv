@@ -46,12 +46,13 @@ module sar_ctrl_tb;
     return rounded;
   endfunction
 
-  // trial shape: 2 reset, 2 integrate, 2 chopped, 1 strobe
-  int high_rst = 0, high_chop = 0, high_strobe = 0, trials = 0;
+  // trial shape: 2 reset, 2 integrate, 2 chopped, 1 strobe with chop still high
+  int high_rst = 0, high_chop = 0, high_strobe = 0, strobe_unchopped = 0, trials = 0;
   always @(posedge clk) begin
     if (rst) high_rst++;
     if (chop) high_chop++;
     if (strobe) high_strobe++;
+    if (strobe && !chop) strobe_unchopped++;
   end
   always @(negedge strobe) trials++;
 
@@ -59,7 +60,7 @@ module sar_ctrl_tb;
     int cycles;
     int filter_on, replica_on, first_reset;
     target = value;
-    high_rst = 0; high_chop = 0; high_strobe = 0; trials = 0;
+    high_rst = 0; high_chop = 0; high_strobe = 0; strobe_unchopped = 0; trials = 0;
     cycles = 0;
     filter_on = -1; replica_on = -1; first_reset = -1;
     while (!cal_done && cycles < max_cycles) begin
@@ -78,7 +79,7 @@ module sar_ctrl_tb;
     #1;
     check(code == expected_code(value), $sformatf("%s: code %0d for target %0.2f, expected %0d", name, code, value, expected_code(value)));
     check(trials == 5, $sformatf("%s: %0d trials", name, trials));
-    check(high_rst == 10 && high_chop == 10 && high_strobe == 5,
+    check(high_rst == 10 && high_chop == 15 && high_strobe == 5 && strobe_unchopped == 0,
           $sformatf("%s: trial shape rst %0d chop %0d strobe %0d", name, high_rst, high_chop, high_strobe));
     check(filter_en && !cal_en, {name, ": filter on and replica off in run"});
   endtask

@@ -1,20 +1,8 @@
-doublet_gm common-mode loop gain with two cells on one node
-
 .option method=gear reltol=1e-4
 
-* The fast_hot operating point fails from a cold start without these, because HBT self-heating returns NaN.
+* Starting point for the fast_hot operating point of the eight cells
 .nodeset v(a1p)=1.55 v(a1n)=1.55 v(a2p)=1.55 v(a2n)=1.55 v(as1p)=1.55 v(as1n)=1.55
 .nodeset v(b1p)=1.55 v(b1n)=1.55 v(b2p)=1.55 v(b2n)=1.55 v(bs2p)=1.55 v(bs2n)=1.55
-
-* SUPPLY AND BIAS
-vdd vdda 0 {vdd}
-bvcm vcm 0 v = temper < 27 ? 1.53 + (temper - 27) * 0.11 / 67 : 1.53 + (temper - 27) * 0.14 / 98
-ven en 0 {vdd}
-venb enb 0 0
-bitail vdda vtail i = 194u / 8 * (temper + 273.15) / 300.15
-xmtd vtail vtail 0 0 sg13_hv_nmos w=10u l=1u
-biload vload 0 i = 194u / 16 * (temper + 273.15) / 300.15
-xmld vload vload vdda vdda sg13_hv_pmos w=10u l=2u
 
 * INPUT AT VCM
 rip vcm inp 100

@@ -1,0 +1,96 @@
+"""Whole-circuit runs shared by the command testbenches: a wake-up with the logic acting, then the circuit at the code found."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from doublet_meas import rawfile  # noqa: E402
+
+RELEASE = 100e-9       # pd falls
+WAKE_LIMIT = 2.0e-6    # wake-up limit after the pd edge
+PARENTS = ["cells/biquad.sp", "cells/replica.sp", "cells/kutra_doublet.sp"]
+LEAVES = ["doublet_gm", "out_buffer", "ptat_bias", "cm_ref", "tail_dac", "comparator", "level_up", "level_down",
+          "vddd_monitor"]
+
+
+def netlist_lines(schematic):
+    """Include lines for every cell.
+
+    signoff writes only the testbench's own cell (doublet_gm, extracted once it is drawn) into
+    $SIGNOFF_NETLIST, so the other leaves come from their schematics. With schematic set, doublet_gm
+    comes from its schematic too and signoff's netlist is left out.
+    """
+    lines = []
+    given = set()
+    if not schematic:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for line in netlist.read_text().splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                given.add(words[1].lower())
+        if "doublet_gm" not in given:
+            raise SystemExit("signoff's netlist lacks doublet_gm")
+        lines.append(f'.include "{netlist}"')
+    lines += [f'.include "{ROOT / "cells" / (leaf + ".sp")}"' for leaf in LEAVES if leaf not in given]
+    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
+    return lines
+
+
+def simulate(folder, name, title, body, schematic=False):
+    """Write and run one deck in folder; fail on any ngspice error."""
+    header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"'] + netlist_lines(schematic)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(header + body + [".end"]) + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"{name}: ngspice failed, see {log}")
+    return text
+
+
+def wake(folder, schematic=False):
+    """Power-down, then pd released with en high and the input at VCM; returns the code at cal_done.
+
+    The transient covers the wake-up limit and stops as cal_done reaches 90 %. The code pins come
+    from the same bridge edge as cal_done, so they have settled as far by then.
+    """
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    stop = RELEASE + WAKE_LIMIT + 0.3e-6
+    body = [
+        f'.include "{ROOT / "benches/wakeup_common.inc"}"',
+        f'.model sar d_cosim simulation="{ROOT / "build/cosim/sar_cosim.so"}"',
+        f"vpd pd_source 0 pwl(0 {{vddd}} {RELEASE:.4g} {{vddd}} {RELEASE + 0.2e-9:.6g} 0)",
+        "rpd pd_source pd 50",
+        "ven en_source 0 {vddd}",
+        "ren en_source en 50",
+        "einp inp_source 0 vcm 0 1",
+        "rinp inp_source inp 100",
+        "einn inn_source 0 vcm 0 1",
+        "rinn inn_source inn 100",
+        ".control",
+        "save v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)",
+        f"stop when v(cal_done) > {0.9 * vddd:.4g}",
+        f"tran 0.2n {stop:.4g}",
+        "write wake.raw",
+        ".endc",
+    ]
+    simulate(folder, "wake", "Wake-up of the whole circuit", body, schematic)
+    data = rawfile.vectors(folder / "wake.raw", "tran")
+    time = data["time"].real
+    done = data["v(cal_done)"].real > vddd / 2
+    if not done.any():
+        raise SystemExit(f"calibration did not finish within {(stop - RELEASE) * 1e6:.2f} us of the pd edge")
+    t_done = time[done.argmax()] - RELEASE
+    code = sum((1 << bit) for bit in range(5) if data[f"v(code{bit})"].real[-1] > vddd / 2)
+    return code, t_done
+
+
+def static_lines(code):
+    """The whole circuit in run at a fixed code, logic levels held."""
+    return [f".param code={code}", f'.include "{ROOT / "benches/static_common.inc"}"']
