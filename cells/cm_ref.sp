@@ -23,7 +23,10 @@ xqd nvb nvb vssa vssa npn13G2 Nx=1 selft=0      ; reference diode at icm
 xqf1 ncol rtop vcm vssa npn13G2 Nx=1 selft=0
 xqf2 ncol rtop vcm vssa npn13G2 Nx=1 selft=0
 * The collector follows the base stack, so VCE stays near VBE while vcm is still charging.
-xmcol nsup ngc ncol vssa sg13_hv_nmos w=40u l=0.5u    ; wide, VGS near threshold
+* Its nMOS sits in an isolated p-well tied to its source: with the substrate as bulk its VGS
+* rose to about 1.1 V at -40 C and the followers saturated.
+xmcol nsup ngc ncol ncol sg13_hv_nmos w=80u l=0.5u ng=4    ; wide, VGS near threshold
+xiso ncol vdda vssa isolbox w=24u l=12u               ; isolated p-well of xmcol, its n-ring on vdda
 xmsup nsup enb vdda vdda sg13_hv_pmos w=10u l=0.5u
 
 * SINK, 2 x ICM
