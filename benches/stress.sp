@@ -18,12 +18,13 @@ vssd vssd 0 0
 
 * SEQUENCE
 * Power-down to 1.2 us, standby to 1.5 us, wake-up and run at 30 mV to 3.5 us,
-* 300 mV overload to 4.1 us, standby to 4.4 us, power-down to the end.
+* 300 mV overload to 4.1 us, standby to 4.4 us, power-down with en rising at 4.6 us,
+* then a wake-up from power-down with en already high at 4.8 us, run to the end.
 epd pd_source 0 vddd 0 1
-vpdgate pd_gate 0 pwl(0 1 1.2u 1 1.2002u 0 4.4u 0 4.4002u 1)
+vpdgate pd_gate 0 pwl(0 1 1.2u 1 1.2002u 0 4.4u 0 4.4002u 1 4.8u 1 4.8002u 0)
 bpd pd_drive 0 v = v(pd_source) * v(pd_gate)
 rpd pd_drive pd 50
-ven en_drive 0 pwl(0 0 1.5u 0 1.5002u {vddd} 4.1u {vddd} 4.1002u 0)
+ven en_drive 0 pwl(0 0 1.5u 0 1.5002u {vddd} 4.1u {vddd} 4.1002u 0 4.6u 0 4.6002u {vddd})
 ren en_drive en 50
 vclk clk_source 0 pulse(0 {vddd} 5n 200p 200p 9.8n 20n)
 rclk clk_source clk 50
@@ -39,8 +40,8 @@ abridge_out [dc4 dc3 dc2 dc1 dc0 dbias dfilt dcal drst dchop dstrobe ddone]
 xdut inp inn outp outn vcm vref pd code4 code3 code2 code1 code0 bias_en filter_en cal_en rst chop strobe
 + cmp supply_ok vdda vssa vddd vddl vssd kutra_doublet
 
-* INPUT: 30 MV, THEN 300 MV
-vdiff diff 0 pwl(0 15m 3.5u 15m 3.52u 150m)
+* INPUT: 30 MV, 300 MV FROM 3.5 US, 30 MV AGAIN FROM 4.4 US
+vdiff diff 0 pwl(0 15m 3.5u 15m 3.52u 150m 4.4u 150m 4.42u 15m)
 binp inp_source 0 v = v(vcm) + v(diff)
 rinp inp_source inp 100
 binn inn_source 0 v = v(vcm) - v(diff)
@@ -54,11 +55,11 @@ coutp outp 0 4p
 coutn outn 0 4p
 
 .control
-tran 0.5n 4.8u
+tran 0.5n 6.8u
 write stress_analog_first.raw
 alterparam first=1
 reset
-tran 0.5n 4.8u
+tran 0.5n 6.8u
 write stress_digital_first.raw
 .endc
 .end

@@ -13,7 +13,7 @@ The collector nMOS now sits in an isolated p-well (the kit's isolbox, n-ring on 
 | corner | follower VCE before | after | VCM after | pin shift for +5 / -5 uA | settling to 1 mV after the step | turn-on to 1 % after en |
 |---|---|---|---|---|---|---|
 | slow_cold, 3.0 V | 0.044 V | 0.338 V | 1.425 V | +9.7 / -6.9 mV | 65 ns | 54 ns |
-| typical, 3.3 V | 0.103 V | 0.396 V (w 40 um) | 1.538 V | +8.4 / -6.6 mV | 45 ns | 41 ns |
+| typical, 3.3 V | 0.103 V | 0.438 V | 1.538 V | +8.4 / -6.6 mV | 55 ns | 73 ns |
 | fast_hot, 3.6 V | 0.168 V | 0.565 V | 1.707 V | +7.2 / -6.2 mV | 48 ns | 70 ns |
 
 VCM moved by 4 mV at slow_cold, as the follower left saturation. The highest VCE of any HBT in the block is 0.79 V (the sink at fast_hot). The turn-on stays well inside the twelve cycles (240 ns) after which the filter starts.
