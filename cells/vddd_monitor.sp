@@ -5,7 +5,7 @@
 xpw1 vdda vddd pw1 vdda sg13_hv_pmos w=0.15u l=50u    $ minimum width keeps the channel charge low, about 50 nA
 xpw2 pw1 vddd sense vdda sg13_hv_pmos w=0.15u l=50u
 xcpw pw1 vssa cap_cmim w=2u l=2u                      $ wire load along the stack
-xnd sense vddd vssa vssa sg13_hv_nmos w=0.15u l=4u     $ DC trip 0.70 V (ff, 125 C) to 0.97 V (ss, -40 C)
+xnd sense vddd vssa vssa sg13_hv_nmos w=0.15u l=5u     $ DC trip 0.70 V (ff, 125 C, 3.0 V) to 1.00 V (ss, -40 C)
 
 * Sense is tied to vdda by a capacitor, so it follows a VDDA ramp while vddd is absent and the weak pull-up lags.
 xcsense vdda sense cap_cmim w=3.6u l=3.6u             $ about 20 fF

@@ -1,13 +1,15 @@
 # VDDD monitor release after power-down
 
-At ss, VDDA 3.6 V, VDDD 1.08 V and -40 C, supply_ok rose 0.45 us after pd fell, a fifth of the wake-up limit. The logic supply switch closes within a few nanoseconds, so the delay was the monitor's own. Its sense transistor (w 0.15 um, l 6 um) had a DC trip of 1.02 V there, only 60 mV under VDDD, so it pulled the sense node down from VDDA with almost no overdrive.
+At ss, VDDA 3.6 V, VDDD 1.08 V and -40 C, supply_ok rose 0.45 us after pd fell, a fifth of the wake-up limit. The logic supply switch closes within a few nanoseconds, so the delay was the monitor's own. Its sense transistor (w 0.15 um, l 6 um) had a DC trip of 1.02 V there, only 60 mV under VDDD, so it pulled the 30 fF sense node down from VDDA with almost no overdrive.
 
-We shortened the sense transistor to l = 4 um. The shifters testbench now switches VDDD on in 2 ns with VDDA up and times the release:
+The trip of a single hv nMOS moves by about 0.29 V between ss at -40 C and ff at 125 C, and the shifters testbench requires the monitor to hold the shifters safe until VDDD reaches 0.7 V on a VDDA-first ramp. A faster release needs a lower trip at ss, which lowers the trip at ff by about as much. The shifters testbench now also switches VDDD on in 2 ns with VDDA up and times the release. Runs of `signoff sim benches/blocks.toml shifters --corner CORNER`, schematic:
 
-| corner, VDDA 3.6 V | DC trip of VDDD | release after the VDDD step |
-|---|---|---|
-| slow_cold, l = 6 um (before) | 1.02 V | 445 ns |
-| slow_cold, l = 4 um | 0.97 V | 254 ns |
-| fast_hot, l = 4 um | 0.70 V | 48 ns |
+| sense transistor | release, ss, -40 C, 3.6 V | DC trip there | DC trip, ff, 125 C, 3.0 V | VDDA-first ramp |
+|---|---|---|---|---|
+| l = 6 um (before) | 445 ns | 1.02 V | 0.726 V | passes |
+| l = 5 um (now) | 344 ns | 1.00 V | 0.701 V | passes |
+| l = 4 um | 254 ns | 0.97 V | 0.674 V | fails at ff, 125 C, 3.0 V |
+| l = 2 um | 98 ns (slow_cold, 3.0 V) | 0.89 V | 0.62 V (3.6 V) | fails at fast_hot |
+| l = 6 um, sense capacitor halved | 372 ns | 1.01 V | none | vok rises with VDDA at fast_hot |
 
-A shorter device (l = 2 um) released in 98 ns at slow_cold but tripped at 0.62 V at fast_hot, where the testbench requires the shifters to stay in their safe state up to 0.7 V of VDDD. A single hv nMOS threshold spreads by about 0.27 V over the corners, so 254 ns is what this sense scheme gives. The figures come from `signoff sim benches/blocks.toml shifters --corner CORNER --at vdd=3.6`, on the schematic.
+We took l = 5 um. The margin to the 0.7 V rule at ff, 125 C and 3.0 V is only 1 mV, so this is the limit of the scheme. A trip that does not move with temperature and process (a VBE-referenced comparator, for example) would release in tens of nanoseconds, and is listed as open work.
