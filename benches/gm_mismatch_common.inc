@@ -1,5 +1,3 @@
-* Bias and held outputs of the doublet_gm mismatch testbenches, as in gm_cell.sp
-
 * SUPPLY AND BIAS
 vdd vdda 0 {vdd}
 vddut vdda vdut 0
