@@ -17,7 +17,7 @@ Each of the ten unit HBTs of doublet_gm has its own rppd emitter resistor R_E, a
 
 ## Mismatch of the landed cell
 
-The testbench `benches/gm_mismatch.sp` biases one doublet_gm as gm_cell.sp does and prints its Gm at balance. `benches/gm_mismatch_hbt.sp` does the same with a copy of the cell in which every device but the HBTs has mm_ok=0. A device with mm_ok=0 draws no random number, so each is followed by a keeper of the same kind and size, tied to vssa, that takes its draws. We checked on the simulated HBT area factors that both testbenches give the HBTs exactly the same values at each seed.
+The testbench `benches/gm_mismatch.sp` biases one doublet_gm as gm_cell.sp does and prints its Gm at balance. `benches/gm_mismatch_hbt.sp` does the same with a copy of the cell in which every device but the HBTs has mm_ok=0. A device with mm_ok=0 draws no random number, so each is followed by a keeper of the same kind and size, tied to vssa, that takes its draws. We checked that all twelve HBTs (ten units and the two clamps) get exactly the same area factors in both testbenches at each of the ten seeds.
 
 | mismatch in | Gm mean (uS) | Gm sigma (uS) | sigma/mean | offset sigma (mV) |
 |---|---|---|---|---|
