@@ -25,7 +25,7 @@ xr8 e8 eb vssa rppd w=2u l=14.5u
 xr9 e9 eb vssa rppd w=2u l=14.5u
 xr10 e10 eb vssa rppd w=2u l=14.5u
 
-* TAI2u
+* TAILS
 xmta1 ea tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
 xmta2 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
 xmta3 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
