@@ -23,16 +23,18 @@ def netlist_lines(schematic):
     $SIGNOFF_NETLIST, so the other leaves come from their schematics. With schematic set, doublet_gm
     comes from its schematic too and signoff's netlist is left out.
     """
-    lines = []
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
     given = set()
-    if not schematic:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        for line in netlist.read_text().splitlines():
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt":
-                given.add(words[1].lower())
-        if "doublet_gm" not in given:
-            raise SystemExit("signoff's netlist lacks doublet_gm")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            given.add(words[1].lower())
+    if "doublet_gm" not in given:
+        raise SystemExit("signoff's netlist lacks doublet_gm")
+    lines = []
+    if schematic:
+        given = set()
+    else:
         lines.append(f'.include "{netlist}"')
     lines += [f'.include "{ROOT / "cells" / (leaf + ".sp")}"' for leaf in LEAVES if leaf not in given]
     lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
