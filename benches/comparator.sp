@@ -39,8 +39,10 @@ xcmp inp inn refp refn az strobe en out icmp vdda 0 comparator
 xload out load_down vdda vddd 0 level_down
 
 * OFF STATE
-* Standby: inputs held at VCM, no bias current, supply live.
+* Standby: inputs held at VCM, supply live. The PTAT current comes from a source that stops
+* at VDDA like the pMOS mirror of ptat_bias, so a shunt of the bias to VSSA shows in i_off_ua.
 vdda_off vdda_off 0 {vdd}
+bicmp_off vdda_off icmp_off i = (temper < 27 ? 20u + (temper - 27)*0.0896u : 20u + (temper - 27)*0.0918u)*tanh(max(v(vdda_off) - v(icmp_off), 0)/0.1)
 xcmp_off vcm vcm vcm vcm 0 0 0 out_off icmp_off vdda_off 0 comparator
 
 .control
