@@ -41,7 +41,7 @@ xcm3 hi icm3 vcm3 vdda 0 cm_ref
 ccm3 vcm3 0 15.5p
 isource 0 vcm3 5u
 
-* TAIL_DAC AT CODES 0, 9 AND 31, UNIT DEVICES AT THEIR CELL BIAS
+* TAIL_DAC AT CODES 0, 14 AND 31, UNIT DEVICES AT THEIR CELL BIAS
 xpd0 hi itd0 icmd0 ibufd0 icmpd0 vdda 0 ptat_bias
 xdd01 icmd0 icmd0 0 0 sg13_hv_nmos w=5u l=2u
 xdd02 ibufd0 ibufd0 0 0 sg13_hv_nmos w=5u l=1u
@@ -54,19 +54,19 @@ vut0 ut0 0 0.65
 xul0 ul0 vload0 vdda vdda sg13_hv_pmos w=10u l=2u
 vul0 ul0 0 1.53
 
-xpd9 hi itd9 icmd9 ibufd9 icmpd9 vdda 0 ptat_bias
-xdd91 icmd9 icmd9 0 0 sg13_hv_nmos w=5u l=2u
-xdd92 ibufd9 ibufd9 0 0 sg13_hv_nmos w=5u l=1u
-xdd93 icmpd9 icmpd9 0 0 sg13_hv_nmos w=5u l=2u
+xpd14 hi itd14 icmd14 ibufd14 icmpd14 vdda 0 ptat_bias
+xdd141 icmd14 icmd14 0 0 sg13_hv_nmos w=5u l=2u
+xdd142 ibufd14 ibufd14 0 0 sg13_hv_nmos w=5u l=1u
+xdd143 icmpd14 icmpd14 0 0 sg13_hv_nmos w=5u l=2u
 vdacrail vdda_dac 0 {vdd}
-vmitail itd9 itd9m 0
-xdac9 hi 0 0 hi 0 0 hi itd9m vtail9 vload9 vdda_dac 0 tail_dac
-ct9 vtail9 0 3p
-cl9 vload9 0 3p
-xut9 ut9 vtail9 0 0 sg13_hv_nmos w=10u l=1u
-vut9 ut9 0 0.65
-xul9 ul9 vload9 vdda vdda sg13_hv_pmos w=10u l=2u
-vul9 ul9 0 1.53
+vmitail itd14 itd14m 0
+xdac14 0 hi hi hi 0 0 hi itd14m vtail14 vload14 vdda_dac 0 tail_dac
+ct14 vtail14 0 3p
+cl14 vload14 0 3p
+xut14 ut14 vtail14 0 0 sg13_hv_nmos w=10u l=1u
+vut14 ut14 0 0.65
+xul14 ul14 vload14 vdda vdda sg13_hv_pmos w=10u l=2u
+vul14 ul14 0 1.53
 
 xpd31 hi itd31 icmd31 ibufd31 icmpd31 vdda 0 ptat_bias
 xdd311 icmd31 icmd31 0 0 sg13_hv_nmos w=5u l=2u
@@ -179,38 +179,40 @@ echo "cm_ref_on_ua = $&icm_total"
 
 * TAIL_DAC CODES
 meas tran iu0 avg i(vut0) from=1.8u to=2u
-meas tran iu9 avg i(vut9) from=1.8u to=2u
+meas tran iu14 avg i(vut14) from=1.8u to=2u
 meas tran iu31 avg i(vut31) from=1.8u to=2u
 meas tran il0 avg i(vul0) from=1.8u to=2u
-meas tran il9 avg i(vul9) from=1.8u to=2u
+meas tran il14 avg i(vul14) from=1.8u to=2u
 meas tran il31 avg i(vul31) from=1.8u to=2u
 let iee0 = -8*iu0*1e6
-let iee9 = -8*iu9*1e6
+let iee14 = -8*iu14*1e6
 let iee31 = -8*iu31*1e6
 let iel0 = 16*il0*1e6
-let iel9 = 16*il9*1e6
+let iel14 = 16*il14*1e6
 let iel31 = 16*il31*1e6
 echo "i_ee_code0_ua = $&iee0"
-echo "i_ee_code9_ua = $&iee9"
+echo "i_ee_code14_ua = $&iee14"
 echo "i_ee_code31_ua = $&iee31"
 echo "i_load16_code0_ua = $&iel0"
-echo "i_load16_code9_ua = $&iel9"
+echo "i_load16_code14_ua = $&iel14"
 echo "i_load16_code31_ua = $&iel31"
 meas tran idac_rail avg i(vdacrail) from=1.8u to=2u
 meas tran idac_in avg i(vmitail) from=1.8u to=2u
 let idac_total = (idac_in - idac_rail)*1e6
-let idac_beyond = idac_total - (iee9 - iee9/8)*0 - iee9/8 - iee9/8
+let idac_beyond = idac_total - (iee14 - iee14/8)*0 - iee14/8 - iee14/8
 echo "tail_dac_on_ua = $&idac_total"
 echo "tail_dac_beyond_lines_ua = $&idac_beyond"
 
-* TAIL_DAC STEP, QUARTER LSB OF I_EE/8
-let band = 0.25*(-iu9)/18
+* TAIL_DAC STEP, QUARTER LSB AT THE FINAL CODE
 meas tran iup find i(vuts) at=590n
 meas tran idown find i(vuts) at=1.9u
-let uphi = iup + band
-let uplo = iup - band
-let dnhi = idown + band
-let dnlo = idown - band
+let lsb = (iu31/iu0)^(1/31) - 1
+let upband = 0.25*lsb*abs(iup)
+let dnband = 0.25*lsb*abs(idown)
+let uphi = iup + upband
+let uplo = iup - upband
+let dnhi = idown + dnband
+let dnlo = idown - dnband
 let tuh = 300n
 let tul = 300n
 let tdh = 600n

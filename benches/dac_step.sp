@@ -1,47 +1,31 @@
-Tail DAC, static codes and full-scale code steps into the five-cell gate lines
+Tail DAC, SAR moves of eight codes and a full-scale step into the five-cell gate lines
 
 vdda vdda 0 {vdd}
 vhi hi 0 {vdd}
-vtd td 0 0.7
-bvcm vcmb 0 v = 1.53 + 0.00146*(temper - 27)
+vtd td 0 0.65
+bvcm vcmb 0 v = temper < 27 ? 1.53 + (temper - 27) * 0.11 / 67 : 1.53 + (temper - 27) * 0.14 / 98
 
-* INPUT CURRENT
-* Ideal PTAT stand-in, 20 uA at 300 K, in place of the ptat_bias output.
-bit0 vdda it0 i = 20u*(temper + 273.15)/300.15
-bit9 vdda_d9 it9 i = 20u*(temper + 273.15)/300.15
-bit31 vdda it31 i = 20u*(temper + 273.15)/300.15
-bits vdda its i = 20u*(temper + 273.15)/300.15
+* CODE SEQUENCE, CAL HIGH UNTIL 1.5 US
+* 16, 24 at 300 ns, 16 at 600 ns, 8 at 900 ns, 16 at 1200 ns, then cal low with 0 at 1500 ns,
+* 31 at 1800 ns and 0 at 2100 ns.
+vb0 b0 0 pwl(0 0 1800n 0 1800.2n {vdd} 2100n {vdd} 2100.2n 0)
+vb1 b1 0 pwl(0 0 1800n 0 1800.2n {vdd} 2100n {vdd} 2100.2n 0)
+vb2 b2 0 pwl(0 0 1800n 0 1800.2n {vdd} 2100n {vdd} 2100.2n 0)
+vb3 b3 0 pwl(0 0 300n 0 300.2n {vdd} 600n {vdd} 600.2n 0 900n 0 900.2n {vdd} 1200n {vdd} 1200.2n 0
++ 1800n 0 1800.2n {vdd} 2100n {vdd} 2100.2n 0)
+vb4 b4 0 pwl(0 {vdd} 900n {vdd} 900.2n 0 1200n 0 1200.2n {vdd} 1500n {vdd} 1500.2n 0
++ 1800n 0 1800.2n {vdd} 2100n {vdd} 2100.2n 0)
+vcal cal 0 pwl(0 {vdd} 1500n {vdd} 1500.2n 0)
 
-* STATIC CODES 0, 9, 31, ONE TAIL AND ONE LOAD UNIT EACH
-xdac0 0 0 0 0 0 0 hi it0 vt0 vl0 vdda 0 tail_dac
-vmt0 td0 td 0
-xut0 td0 vt0 0 0 sg13_hv_nmos w=10u l=1u
-vml0 ld0 vcmb 0
-xul0 ld0 vl0 vdda vdda sg13_hv_pmos w=10u l=2u
-ct0 vt0 0 1p
-cl0 vl0 0 2.5p
+* PTAT BIAS
+xptat hi itail icm ibuf icmp vdda 0 ptat_bias
+xdcm icm icm 0 0 sg13_hv_nmos w=5u l=2u
+xdbuf ibuf ibuf 0 0 sg13_hv_nmos w=5u l=1u
+xdcmp icmp icmp 0 0 sg13_hv_nmos w=5u l=2u
 
-vdacrail vdda_d9 0 {vdd}
-xdac9 hi 0 0 hi 0 0 hi it9 vt9 vl9 vdda_d9 0 tail_dac
-vmt9 td9 td 0
-xut9 td9 vt9 0 0 sg13_hv_nmos w=10u l=1u
-vml9 ld9 vcmb 0
-xul9 ld9 vl9 vdda vdda sg13_hv_pmos w=10u l=2u
-ct9 vt9 0 1p
-cl9 vl9 0 2.5p
-
-xdac31 hi hi hi hi hi 0 hi it31 vt31 vl31 vdda 0 tail_dac
-vmt31 td31 td 0
-xut31 td31 vt31 0 0 sg13_hv_nmos w=10u l=1u
-vml31 ld31 vcmb 0
-xul31 ld31 vl31 vdda vdda sg13_hv_pmos w=10u l=2u
-ct31 vt31 0 1p
-cl31 vl31 0 2.5p
-
-* FULL-SCALE STEP
-* Code 0 to 31 with cal rising at 300 ns, back to 0 with cal falling at 600 ns.
-vcode code 0 pwl(0 0 300n 0 300.2n {vdd} 600n {vdd} 600.2n 0)
-xdacs code code code code code code hi its vts vls vdda 0 tail_dac
+* DAC ON ITS OWN RAIL
+vdacrail vdda_dac 0 {vdd}
+xdac b0 b1 b2 b3 b4 cal hi itail vts vls vdda_dac 0 tail_dac
 
 * FIVE CELLS ON THE LINES, SERIES SWITCH, 9 TAIL AND 14 LOAD GATES EACH
 * Cell 1 has one tail and one load unit measured on its own.
@@ -72,100 +56,57 @@ xtg5 td tg5 0 0 sg13_hv_nmos w=90u l=1u ng=9
 xsl5 lg5 0 vls vdda sg13_hv_pmos w=2u l=0.5u
 xlg5 vcmb lg5 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
 
-* OFF
-voffd vdda_off 0 {vdd}
-ritoff vdda_off itoff 1g
-xdacoff hi hi hi hi hi 0 0 itoff vtoff vloff vdda_off 0 tail_dac
-ctoff vtoff 0 1p
-cloff vloff 0 2.5p
-
 .option method=gear reltol=1e-4
 .control
-save i(vmt0) i(vmt9) i(vmt31) i(vml0) i(vml9) i(vml31) i(vmts) i(vmls) i(vdacrail) i(voffd) v(vts) v(vls) v(vcmb)
-tran 0.1n 900n
+set num_threads=1
+save i(vmts) i(vmls) i(vdacrail)
+tran 0.1n 2400n
 
-* STATIC CODES
-foreach c 0 9 31
-  meas tran it$c avg i(vmt$c) from=250n to=290n
-  meas tran il$c avg i(vml$c) from=250n to=290n
-  let iee = -it$c*8e6
-  let ratio = -il$c/(it$c/2)
-  echo "i_ee_code{$c}_ua = $&iee"
-  echo "load_ratio_code{$c} = $&ratio"
-end
+* SUPPLY AT CODE 16
+meas tran irail avg i(vdacrail) from=250n to=290n
+let idac = -irail*1e6
+echo "tail_dac_on_ua = $&idac"
 
-* SUPPLY
-* Line currents are the quarter-unit tail reference (I_EE/32) and the load reference (9/64 I_EE).
-meas tran irail9 avg i(vdacrail) from=250n to=290n
-let idac_on = -irail9*1e6
-let lines = -it9*1e6*1.375
-let beyond = idac_on - lines
-echo "tail_dac_on_ua = $&idac_on"
-echo "tail_dac_beyond_lines_ua = $&beyond"
-meas tran ioff avg i(voffd) from=250n to=290n
-let i_off = -ioff*1e6
-echo "tail_dac_off_ua = $&i_off"
+* STEP PER CODE
+meas tran t16 find i(vmts) at=295n
+meas tran t24 find i(vmts) at=595n
+meas tran l16 find i(vmls) at=295n
+meas tran l24 find i(vmls) at=595n
+let ratio_t = (t24/t16)^(1/8)
+let ratio_l = (l24/l16)^(1/8)
+echo "tail_ratio_per_code = $&ratio_t"
+echo "load_ratio_per_code = $&ratio_l"
 
-* STEP SETTLING
-meas tran tlo find i(vmts) at=295n
-meas tran thi find i(vmts) at=595n
-meas tran tend find i(vmts) at=895n
-meas tran llo find i(vmls) at=295n
-meas tran lhi find i(vmls) at=595n
-meas tran lend find i(vmls) at=895n
-let tlsb = abs(thi - tlo)/30.5
-let llsb = abs(lhi - llo)/30.5
-meas tran tup40 find i(vmts) at=340n
-meas tran tdn40 find i(vmts) at=640n
-meas tran lup40 find i(vmls) at=340n
-meas tran ldn40 find i(vmls) at=640n
-let e1 = abs(tup40 - thi)/tlsb
-let e2 = abs(tdn40 - tend)/tlsb
-let e3 = abs(lup40 - lhi)/llsb
-let e4 = abs(ldn40 - lend)/llsb
-echo "vtail_err40_up_lsb = $&e1"
-echo "vtail_err40_down_lsb = $&e2"
-echo "vload_err40_up_lsb = $&e3"
-echo "vload_err40_down_lsb = $&e4"
-let worst = e1
-if e2 > worst
-  let worst = e2
-end
-if e3 > worst
-  let worst = e3
-end
-if e4 > worst
-  let worst = e4
-end
-echo "dac_err40_lsb = $&worst"
-
-* last exit from the quarter-LSB band, per line and direction
+* SETTLING TO A QUARTER LSB OF THE FINAL CODE
+* Each move is judged from its edge to the last exit from the band around the value 295 ns later.
+* A line that never enters the band reports the whole 300 ns window.
 let settle = 0
-let tcross = 0
-let bt = 0.25*tlsb
-let bl = 0.25*llsb
-let ht = abs(i(vmts) - thi) - bt
-let hl = abs(i(vmls) - lhi) - bl
-let dt = abs(i(vmts) - tend) - bt
-let dl = abs(i(vmls) - lend) - bl
-foreach w ht hl
-  let tcross = 300n
-  meas tran tcross when $w=0 fall=last from=300.5n to=595n
-  let s = (tcross - 300n)*1e9
-  echo "settle_up_{$w}_ns = $&s"
-  if s > settle
-    let settle = s
+let settle_sar = 0
+foreach t0 300 600 900 1200 1500 1800 2100
+  let tend = ($t0 + 295)*1e-9
+  let tstart = ($t0 + 0.5)*1e-9
+  meas tran tfin find i(vmts) at=$&tend
+  meas tran lfin find i(vmls) at=$&tend
+  let tband = 0.25*abs(tfin)*(ratio_t - 1)
+  let lband = 0.25*abs(lfin)*(ratio_l - 1)
+  let ht = abs(i(vmts) - tfin) - tband
+  let hl = abs(i(vmls) - lfin) - lband
+  foreach w ht hl
+    let tcross = ($t0 + 300)*1e-9
+    meas tran tcross when $w=0 fall=last from=$&tstart to=$&tend
+    let s = tcross*1e9 - $t0
+    echo "settle_{$t0}_{$w}_ns = $&s"
+    if s > settle
+      let settle = s
+    end
+    if $t0 < 1500
+      if s > settle_sar
+        let settle_sar = s
+      end
+    end
   end
 end
-foreach w dt dl
-  let tcross = 600n
-  meas tran tcross when $w=0 fall=last from=600.5n to=895n
-  let s = (tcross - 600n)*1e9
-  echo "settle_down_{$w}_ns = $&s"
-  if s > settle
-    let settle = s
-  end
-end
+echo "dac_settle_sar_ns = $&settle_sar"
 echo "dac_settle_ns = $&settle"
 .endc
 .end

@@ -20,60 +20,117 @@ xmnic ncal cal vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 * The series switch lets the ptat_bias output float up while the DAC is off, so no current flows.
 xmsw ndi en itail vssa sg13_hv_nmos w=4u l=0.5u
 xmdi ndi ndi vssa vssa sg13_hv_nmos w=5u l=2u
-xmnpb vpb ndi vssa vssa sg13_hv_nmos w=5u l=2u      ; 20 uA into the pMOS reference
-xmpb vpb vpb vdda vdda sg13_hv_pmos w=30.6u l=4u    ; 20 uA, 29.7 half units plus 3 % for the copies
+xmnpb vpb ndi vssa vssa sg13_hv_nmos w=2.5u l=2u    ; 10 uA into the pMOS reference
+xmpb vpb vpb vdda vdda sg13_hv_pmos w=20u l=4u ng=20 ; 10 uA, ten units I_U of 1 uA
 
-* DAC CURRENT SOURCES
-* A half unit is I_U/16 (0.674 uA), one sixteenth of an LSB of I_EE referred to the tail unit.
-xmbase nbase vpb vdda vdda sg13_hv_pmos w=17u l=4u   ; 17 half units, base of 9 I_U less the cal half
-xmhalf nhalf vpb vdda vdda sg13_hv_pmos w=1u l=4u    ; half unit, off during trials
-xmc0 nc0 vpb vdda vdda sg13_hv_pmos w=2u l=4u
-xmc1 nc1 vpb vdda vdda sg13_hv_pmos w=4u l=4u
-xmc2 nc2 vpb vdda vdda sg13_hv_pmos w=8u l=4u
-xmc3 nc3 vpb vdda vdda sg13_hv_pmos w=16u l=4u
-xmc4 nc4 vpb vdda vdda sg13_hv_pmos w=32u l=4u
+* TRIM SOURCES
+xmref vcg vpb vdda vdda sg13_hv_pmos w=29.7u l=8u ng=14 ; I_REF, also the permanent part of V_X
+xmhalf nhalf vpb vdda vdda sg13_hv_pmos w=1u l=4u   ; half unit, off during trials
+xmc0 nc0 vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=2
+xmc1 nc1 vpb vdda vdda sg13_hv_pmos w=4u l=4u ng=4
+xmc2 nc2 vpb vdda vdda sg13_hv_pmos w=8u l=4u ng=8
+xmc3 nc3 vpb vdda vdda sg13_hv_pmos w=16u l=4u ng=16
+xmc4 nc4 vpb vdda vdda sg13_hv_pmos w=32u l=4u ng=32
 
-* DAC SWITCHES
+* TRIM SWITCHES
 * An off source is steered to vssa, not left to float up to vdda, so its drain swings little
 * and kicks no charge into vpb when the code changes.
-xmsbase vtref enb nbase vdda sg13_hv_pmos w=2u l=0.5u
-xmshalf vtref cal nhalf vdda sg13_hv_pmos w=2u l=0.5u
+xmshalf vx cal nhalf vdda sg13_hv_pmos w=2u l=0.5u
 xmdhalf vssa ncal nhalf vdda sg13_hv_pmos w=2u l=0.5u
-xms0 vtref nb0 nc0 vdda sg13_hv_pmos w=2u l=0.5u
+xms0 vx nb0 nc0 vdda sg13_hv_pmos w=2u l=0.5u
 xmd0 vssa b0 nc0 vdda sg13_hv_pmos w=2u l=0.5u
-xms1 vtref nb1 nc1 vdda sg13_hv_pmos w=2u l=0.5u
+xms1 vx nb1 nc1 vdda sg13_hv_pmos w=2u l=0.5u
 xmd1 vssa b1 nc1 vdda sg13_hv_pmos w=2u l=0.5u
-xms2 vtref nb2 nc2 vdda sg13_hv_pmos w=2u l=0.5u
+xms2 vx nb2 nc2 vdda sg13_hv_pmos w=2u l=0.5u
 xmd2 vssa b2 nc2 vdda sg13_hv_pmos w=2u l=0.5u
-xms3 vtref nb3 nc3 vdda sg13_hv_pmos w=2u l=0.5u
+xms3 vx nb3 nc3 vdda sg13_hv_pmos w=2u l=0.5u
 xmd3 vssa b3 nc3 vdda sg13_hv_pmos w=2u l=0.5u
-xms4 vtref nb4 nc4 vdda sg13_hv_pmos w=4u l=0.5u
+xms4 vx nb4 nc4 vdda sg13_hv_pmos w=4u l=0.5u
 xmd4 vssa b4 nc4 vdda sg13_hv_pmos w=4u l=0.5u
 
-* REFERENCE UNITS
-xmtref vtref vtref vssa vssa sg13_hv_nmos w=10u l=1u    ; tail unit, I_EE/8
-xmlcopy vlref vtref vssa vssa sg13_hv_nmos w=8.9u l=1u  ; 11 % under a tail unit: the load diodes run at VSG, about 0.7 V less VSD than the loads
-xmlref1 vlref vlref vdda vdda sg13_hv_pmos w=10u l=2u   ; load unit, I_EE/16
-xmlref2 vlref vlref vdda vdda sg13_hv_pmos w=10u l=2u   ; load unit, I_EE/16
+* R_X
+* I_U R_X / VT is ln 8 times R_X / R_P of ptat_bias scaled by I_U / 10 uA, so the step per code holds
+* over temperature and the rppd corner.
+xrx vx vssa vssa rppd w=2u l=11.6u
+
+* EXPONENTIAL CONVERTER
+* The reference group takes I_REF as a diode with its emitters on V_X. The output group shares the
+* bases with its emitters on vssa, so I_OUT = I_REF exp(V_X / VT). The sixteen and sixteen units
+* are interleaved in common centroid.
+xmdref vcg vcg vb vssa sg13_hv_nmos w=2u l=1u      ; one VGS over the bases, gate of the cascode
+xqr1 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr2 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr3 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr4 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr5 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr6 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr7 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr8 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr9 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr10 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr11 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr12 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr13 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr14 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr15 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqr16 vb vb vx vssa npn13G2 Nx=1 selft=0
+xqo1 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo2 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo3 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo4 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo5 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo6 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo7 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xqo8 vc vb vssa vssa npn13G2 Nx=1 selft=0
+xmcas npt vcg vc vssa sg13_hv_nmos w=20u l=1u      ; holds the output VCE near VBE at any VDDA
+
+* TURNAROUND, I_EE/16
+xmpt npt npt vdda vdda sg13_hv_pmos w=50u l=2u
+xmpt1 vtref npt vdda vdda sg13_hv_pmos w=50u l=2u
+xmtref vtref vtref vssa vssa sg13_hv_nmos w=5u l=1u  ; half a tail unit, I_EE/16
+
+* LOAD REFERENCE
+* The cascode holds the drains of the two load units near VCM, so they copy the loads at their own VSD
+* instead of at VSG. The follower shifts the loop node up by one VSG to the load gate.
+xmlsink ns vtref vssa vssa sg13_hv_nmos w=5u l=1u    ; I_EE/16
+xmlscas nx vcg ns vssa sg13_hv_nmos w=6u l=1u        ; holds the sink near the VDS of the tails
+xmlref nd vlref vdda vdda sg13_hv_pmos w=10u l=2u    ; load unit, I_EE/16
+xmlcas nx vcb nd nd sg13_hv_pmos w=20u l=1u          ; own well
+xmlfol vssa nx vlref vlref sg13_hv_pmos w=4u l=1u    ; own well
+xmlfb vlref vpb vdda vdda sg13_hv_pmos w=20u l=4u ng=20 ; 10 uA follower bias
+xcx nx nxc cap_cmim w=12u l=12u                      ; dominant pole of the reference loop
+xrz nxc vssa vssa rppd w=0.5u l=25u                   ; zero near the crossover, for damping
+
+* CASCODE BIAS
+* A quiet node of its own, because the load reference loop kicks whatever drives this gate.
+xmcb vcb vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=2   ; 1 uA
+xmcbd vcb vcb vssa vssa sg13_hv_nmos w=10u l=1u
+xccb vcb vssa cap_cmim w=6u l=6u
 
 * VTAIL DRIVER
-xmtt ntt vpb vdda vdda sg13_hv_pmos w=89.04u l=4u    ; 60 uA tail
-xmta nta vtref ntt vdda sg13_hv_pmos w=20u l=1u
-xmtb vtail vtail ntt vdda sg13_hv_pmos w=20u l=1u
+xmtt ntt vpb vdda vdda sg13_hv_pmos w=120u l=4u      ; 60 uA tail
+xmta nta vtref ntt vdda sg13_hv_pmos w=60u l=1u
+xmtb vtail vtail ntt vdda sg13_hv_pmos w=60u l=1u
 xmtla nta nta vssa vssa sg13_hv_nmos w=8u l=2u
 xmtlb vtail nta vssa vssa sg13_hv_nmos w=8u l=2u
 
 * VLOAD DRIVER
-xmlt nlt ndi vssa vssa sg13_hv_nmos w=22.5u l=2u     ; 90 uA tail, the load line carries about 5 pF
-xmla nla vlref nlt vssa sg13_hv_nmos w=20u l=1u
-xmlb vload vload nlt vssa sg13_hv_nmos w=20u l=1u
+xmlt nlt ndi vssa vssa sg13_hv_nmos w=22.5u l=2u     ; 90 uA tail, the load line carries about 10 pF
+xmla nla vlref nlt vssa sg13_hv_nmos w=100u l=0.7u
+xmlb vload vload nlt vssa sg13_hv_nmos w=100u l=0.7u
 xmlla nla nla vdda vdda sg13_hv_pmos w=24u l=2u
 xmllb vload nla vdda vdda sg13_hv_pmos w=24u l=2u
 
 * POWER-DOWN CLAMPS
 xmoffdi ndi enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffpb vpb en vdda vdda sg13_hv_pmos w=2u l=0.5u
+xmoffcg vcg enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffvb vb enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffvc vc enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffpt npt en vdda vdda sg13_hv_pmos w=2u l=0.5u
 xmofftr vtref enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffnx nx en vdda vdda sg13_hv_pmos w=2u l=0.5u
+xmoffcb vcb enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmofflr vlref en vdda vdda sg13_hv_pmos w=2u l=0.5u
 xmofft vtail enb vssa vssa sg13_hv_nmos w=2u l=0.5u
 xmoffl vload en vdda vdda sg13_hv_pmos w=4u l=0.5u
