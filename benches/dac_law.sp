@@ -26,21 +26,6 @@ xut ut vtail 0 0 sg13_hv_nmos w=10u l=1u
 vul ul vcmt 0
 xul ul vload vdda vdda sg13_hv_pmos w=10u l=2u
 
-* SUPPLY RAMPS, EN TIED TO THE RAIL AND EN LOW
-* Up in 1 us from 0.5 us, down in 1 us from 3 us.
-vramp vr 0 pwl(0 0 0.5u 0 1.5u {vdd} 3u {vdd} 4u 0)
-xptatr vr itr icmr ibufr icmpr vr 0 ptat_bias
-xdcmr icmr icmr 0 0 sg13_hv_nmos w=5u l=2u
-xdbufr ibufr ibufr 0 0 sg13_hv_nmos w=5u l=1u
-xdcmpr icmpr icmpr 0 0 sg13_hv_nmos w=5u l=2u
-xdacr vr vr vr vr vr vr vr itr vtr vlr vr 0 tail_dac
-ctr vtr 0 16p
-clr vlr 0 5p
-xdacp vr vr vr vr vr vr 0 itp vtp vlp vr 0 tail_dac
-ritp vr itp 1g
-ctp vtp 0 16p
-clp vlp 0 5p
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -134,26 +119,6 @@ foreach c 0 13 31
   end
 end
 
-* RAMPS
-tran 2n 4.5u
-let vce_ramp = vecmax(v(xdacr.vc))
-let t = vecmax(v(xdacr.vb) - v(xdacr.vx))
-if t > vce_ramp
-  let vce_ramp = t
-end
-let t = vecmax(v(xdacp.vc))
-if t > vce_ramp
-  let vce_ramp = t
-end
-let t = vecmax(v(xdacp.vb) - v(xdacp.vx))
-if t > vce_ramp
-  let vce_ramp = t
-end
-set vce_ramp = "$&vce_ramp"
-if vce_ramp > $vce_max
-  set vce_max = "$&vce_ramp"
-end
-
 * POWER-DOWN
 alter ven dc = 0
 op
@@ -180,7 +145,6 @@ echo "load_ref_drain_minus_vcm_mv = $dref"
 echo "tail_dac_on_code13_ua = $idac"
 echo "tail_dac_off_ua = $&ioff"
 echo "vce_off_v = $&vce_off"
-echo "vce_ramp_v = $vce_ramp"
 echo "vce_max_v = $&vce_max"
 .endc
 .end

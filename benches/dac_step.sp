@@ -56,10 +56,24 @@ xtg5 td tg5 0 0 sg13_hv_nmos w=90u l=1u ng=9
 xsl5 lg5 0 vls vdda sg13_hv_pmos w=2u l=0.5u
 xlg5 vcmb lg5 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
 
+* ENABLE FROM POWER-DOWN AT 100 NS, BIAS INCLUDED, CODE 16 WITH CAL HIGH
+ven en 0 pwl(0 0 100n 0 100.2n {vdd})
+xptatu en itu icmu ibufu icmpu vdda 0 ptat_bias
+xdcmu icmu icmu 0 0 sg13_hv_nmos w=5u l=2u
+xdbufu ibufu ibufu 0 0 sg13_hv_nmos w=5u l=1u
+xdcmpu icmpu icmpu 0 0 sg13_hv_nmos w=5u l=2u
+xdacu 0 0 0 0 hi hi en itu vtu vlu vdda 0 tail_dac
+ctu vtu 0 16p
+clu vlu 0 10p
+vmtu tdu td 0
+xtu tdu vtu 0 0 sg13_hv_nmos w=10u l=1u
+vmlu ldu vcmb 0
+xlu ldu vlu vdda vdda sg13_hv_pmos w=10u l=2u
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vmts) i(vmls) i(vdacrail)
+save i(vmts) i(vmls) i(vdacrail) i(vmtu) i(vmlu)
 tran 0.1n 2400n
 
 * SUPPLY AT CODE 16
@@ -107,6 +121,25 @@ foreach t0 300 600 900 1200 1500 1800 2100
   end
 end
 echo "dac_settle_sar_ns = $&settle_sar"
+
+* START-UP
+* Both lines must reach a quarter LSB of their final value after en rises.
+let start = 0
+meas tran tufin find i(vmtu) at=2300n
+meas tran lufin find i(vmlu) at=2300n
+let hu = abs(i(vmtu) - tufin) - 0.25*abs(tufin)*(ratio_t - 1)
+let hv = abs(i(vmlu) - lufin) - 0.25*abs(lufin)*(ratio_l - 1)
+foreach w hu hv
+  let tcross = 2300n
+  meas tran tcross when $w=0 fall=last from=100.5n to=2300n
+  let s = tcross*1e9 - 100
+  echo "start_{$w}_ns = $&s"
+  if s > start
+    let start = s
+  end
+end
+echo "dac_start_ns = $&start"
+
 echo "dac_settle_ns = $&settle"
 .endc
 .end

@@ -20,11 +20,11 @@ xmnic ncal cal vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 * The series switch lets the ptat_bias output float up while the DAC is off, so no current flows.
 xmsw ndi en itail vssa sg13_hv_nmos w=4u l=0.5u
 xmdi ndi ndi vssa vssa sg13_hv_nmos w=5u l=2u
-xmnpb vpb ndi vssa vssa sg13_hv_nmos w=2.5u l=2u    ; 10 uA into the pMOS reference
-xmpb vpb vpb vdda vdda sg13_hv_pmos w=20u l=4u ng=20 ; 10 uA, ten units I_U of 1 uA
+xmnpb vpb ndi vssa vssa sg13_hv_nmos w=5u l=2u      ; 20 uA, pulls vpb down fast at enable
+xmpb vpb vpb vdda vdda sg13_hv_pmos w=40u l=4u ng=40 ; 20 uA, twenty units I_U of 1 uA
 
 * TRIM SOURCES
-xmref vcg vpb vdda vdda sg13_hv_pmos w=29.7u l=8u ng=14 ; I_REF, also the permanent part of V_X
+xmref vcg vpb vdda vdda sg13_hv_pmos w=28.8u l=8u ng=14 ; I_REF, also the permanent part of V_X
 xmhalf nhalf vpb vdda vdda sg13_hv_pmos w=1u l=4u   ; half unit, off during trials
 xmc0 nc0 vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=2
 xmc1 nc1 vpb vdda vdda sg13_hv_pmos w=4u l=4u ng=4
@@ -51,7 +51,7 @@ xmd4 vssa b4 nc4 vdda sg13_hv_pmos w=4u l=0.5u
 * R_X
 * I_U R_X / VT is ln 8 times R_X / R_P of ptat_bias scaled by I_U / 10 uA, so the step per code holds
 * over temperature and the rppd corner.
-xrx vx vssa vssa rppd w=2u l=11.6u
+xrx vx vssa vssa rppd w=2u l=12.1u
 
 * EXPONENTIAL CONVERTER
 * The reference group takes I_REF as a diode with its emitters on V_X. The output group shares the
@@ -108,7 +108,7 @@ xmcbd vcb vcb vssa vssa sg13_hv_nmos w=10u l=1u
 xccb vcb vssa cap_cmim w=6u l=6u
 
 * VTAIL DRIVER
-xmtt ntt vpb vdda vdda sg13_hv_pmos w=120u l=4u      ; 60 uA tail
+xmtt ntt vpb vdda vdda sg13_hv_pmos w=60u l=2u       ; 60 uA tail, short to keep vpb light
 xmta nta vtref ntt vdda sg13_hv_pmos w=60u l=1u
 xmtb vtail vtail ntt vdda sg13_hv_pmos w=60u l=1u
 xmtla nta nta vssa vssa sg13_hv_nmos w=8u l=2u
