@@ -50,13 +50,13 @@ xmd4 vssa b4 nc4 vdda sg13_hv_pmos w=4u l=0.5u
 
 * R_X
 * I_U R_X / VT is ln 8 times R_X / R_P of ptat_bias scaled by I_U / 10 uA, so the step per code holds
-* over temperature and the rppd corner.
+* over temperature and the rppd corner. Tuned for r near 1.063 in the dac_law testbench.
 xrx vx vssa vssa rppd w=2u l=12.1u
 
 * EXPONENTIAL CONVERTER
 * The reference group takes I_REF as a diode with its emitters on V_X. The output group shares the
-* bases with its emitters on vssa, so I_OUT = I_REF exp(V_X / VT). The sixteen and sixteen units
-* are interleaved in common centroid.
+* bases with its emitters on vssa, so I_OUT = I_REF (8/16) exp(V_X / VT). The sixteen and eight units
+* are interleaved in common centroid. Eight output units keep vb light and I_REF high for settling.
 xmdref vcg vcg vb vssa sg13_hv_nmos w=2u l=1u      ; one VGS over the bases, gate of the cascode
 xqr1 vb vb vx vssa npn13G2 Nx=1 selft=0
 xqr2 vb vb vx vssa npn13G2 Nx=1 selft=0
@@ -85,12 +85,12 @@ xqo8 vc vb vssa vssa npn13G2 Nx=1 selft=0
 xmcas npt vcg vc vssa sg13_hv_nmos w=20u l=1u      ; holds the output VCE near VBE at any VDDA
 
 * TURNAROUND, I_EE/16
-xmpt npt npt vdda vdda sg13_hv_pmos w=50u l=2u
+xmpt npt npt vdda vdda sg13_hv_pmos w=50u l=2u       ; 100 um2 for matching
 xmpt1 vtref npt vdda vdda sg13_hv_pmos w=50u l=2u
 xmtref vtref vtref vssa vssa sg13_hv_nmos w=5u l=1u  ; half a tail unit, I_EE/16
 
 * LOAD REFERENCE
-* The cascode holds the drains of the two load units near VCM, so they copy the loads at their own VSD
+* The cascode holds the drain of the load unit near VCM, so it copies the loads at their own VSD
 * instead of at VSG. The follower shifts the loop node up by one VSG to the load gate.
 xmlsink ns vtref vssa vssa sg13_hv_nmos w=5u l=1u    ; I_EE/16
 xmlscas nx vcg ns vssa sg13_hv_nmos w=6u l=1u        ; holds the sink near the VDS of the tails

@@ -44,6 +44,7 @@ The dac_step testbench moves the code by eight (16 to 24 to 16 to 8 to 16) with 
 |---|---|---|---|---|---|
 | typical | 33 to 37 ns | 53 to 56 ns | 48 to 54 ns | 71 to 81 ns | 630 ns |
 | slow_cold | 38 to 42 ns | 63 to 66 ns | 52 to 59 ns | 79 to 96 ns | 817 ns |
+| fast_hot | 31 to 36 ns | 52 to 56 ns | 45 to 52 ns | 70 to 79 ns | 502 ns |
 
 vtail meets the 40 ns of the two reset cycles at typical and misses it by 2 ns at slow_cold. vload does not meet it. The vload driver settles with the time constant of its input pair Gm into the load line, and 20 uA more in its tail gave only 2 ns. The start from en includes the ptat_bias start and the slew of vtail at the 60 uA driver tail into 16 pF. It is longer than the 240 ns between filter on and the first trial in sar_ctrl, so the whole wake-up must be checked.
 
@@ -53,4 +54,4 @@ At code 16 and typical the DAC draws 266 uA from its rail (dac_step testbench), 
 
 ## HBT voltages
 
-No converter HBT sees more than 0.89 V in any code, in power-down (dac_law) or while VDDA ramps to 3.6 V and back with en high or low (dac_ramp at fast_hot, 0.68 V).
+No converter HBT sees more than 0.89 V in any code, in power-down (dac_law) or while VDDA ramps to 3.6 V and back with en high or low (dac_ramp at fast_hot and at slow_cold, both at 3.6 V, 0.67 V and 0.85 V).
