@@ -4,7 +4,7 @@ The doublet's Gm grows only as about I_EE^(1/(1+k)) because of its emitter degen
 
 ## Circuit
 
-- A base and a 5-bit binary trim of PTAT unit currents (I_U = 1 uA at 27 C, copied from itail) flow into an rppd resistor R_X. The sources are fingers of one 1 um device, so the binary weights do not depend on narrow-width effects.
+- A base and a 5-bit binary trim of PTAT unit currents (I_U = 1 uA at 27 C, copied from itail) flow into an rppd resistor R_X. The sources are built from 1 um fingers, so the binary weights do not depend on narrow-width effects.
 - An npn13G2 converter has a reference group of sixteen unit HBTs, diode-connected with their emitters on V_X, and an output group of eight units with their emitters on vssa. The bases are common, so I_OUT = I_REF (8/16) exp(V_X / VT).
 - I_REF (about 7 uA) also flows in R_X and is the permanent part of V_X, so V_X stays positive when cal takes half a unit off.
 - I_U R_X / VT is ln 8 times R_X / R_P of ptat_bias, scaled by the mirror ratio I_U / 10 uA, so the step per code does not depend on temperature or on the rppd corner.
@@ -16,7 +16,7 @@ With en low, every HBT node (vb, vc, vx) and the cascode gate are pulled to vssa
 
 ## Law
 
-The needed I_EE of each corner was found with the gm_cell testbench, the new cell and an ideal PTAT tail current. The old cell at I_EE = 194 uA (the old nominal at typical) gives 482.5 uS, and the new cell gives the same Gm at 202 uA, which is I_EE0. The other corners were matched in the same way from the current each needs with the old cell.
+The needed I_EE of each corner was found with the gm_cell testbench, the new cell and an ideal PTAT tail current. The old cell at I_EE = 194 uA (the old nominal at typical) gives 482.5 uS, and the new cell gives the same Gm at 202 uA, which is I_EE0. The other corners take the current that the old cell needed there (0.617 to 1.971 times 194 uA, from the design review), converted to the new cell at equal Gm in gm_cell runs at each corner.
 
 | Corner | Needed I_EE at 27 C (uA) | DAC I_min at 27 C (uA) | r | Code | Corner step per code |
 |---|---|---|---|---|---|
