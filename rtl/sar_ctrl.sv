@@ -1,6 +1,6 @@
 // Successive-approximation controller that trims the doublet tail current at every wake-up.
 module sar_ctrl #(
-    parameter logic [4:0] NOMINAL_CODE = 5'd9,  // tail DAC code of I_EE0
+    parameter logic [4:0] NOMINAL_CODE = 5'd14, // tail DAC code of I_EE0 at typical
     parameter int BIAS_WAIT = 24,               // cycles from en to the first trial
     parameter int FILTER_WAIT = 12              // cycles from en to filter and replica on
 ) (

@@ -103,7 +103,7 @@ module sar_ctrl_tb;
     // power-down holds the reset state
     repeat (5) @(posedge clk);
     #1;
-    check(code == 5'd9 && !bias_en && !filter_en && !cal_en && !cal_done, "reset state in power-down");
+    check(code == 5'd14 && !bias_en && !filter_en && !cal_en && !cal_done, "reset state in power-down");
 
     // wake from power-down with en already high
     en = 1'b1;
@@ -135,14 +135,14 @@ module sar_ctrl_tb;
     repeat (40) @(posedge clk);
     pd = 1'b1;
     #1;
-    check(code == 5'd9 && !bias_en && !filter_en && !cal_en && !rst && !strobe && !cal_done, "pd during a trial resets");
+    check(code == 5'd14 && !bias_en && !filter_en && !cal_en && !rst && !strobe && !cal_done, "pd during a trial resets");
     @(negedge clk) pd = 1'b0;
     calibrate(21.2, 70, "wake-up after pd in a trial");
 
     // supply_ok low resets like pd, with pd low
     supply_ok = 1'b0;
     #1;
-    check(!filter_en && !cal_done && code == 5'd9, "supply_ok low resets");
+    check(!filter_en && !cal_done && code == 5'd14, "supply_ok low resets");
     repeat (3) @(posedge clk);
     supply_ok = 1'b1;
     calibrate(7.7, 70, "wake-up after supply_ok");
