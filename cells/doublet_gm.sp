@@ -7,11 +7,11 @@ xq2 outn inp e2 vssa npn13G2 Nx=1 selft=0
 xq3 outn inp e3 vssa npn13G2 Nx=1 selft=0
 xq4 outn inp e4 vssa npn13G2 Nx=1 selft=0
 xq5 outp inn e5 vssa npn13G2 Nx=1 selft=0
-xr1 e1 ea vssa rppd w=2u l=14.5u ; R_E for k = 1.5 at I_EE/10
-xr2 e2 ea vssa rppd w=2u l=14.5u
-xr3 e3 ea vssa rppd w=2u l=14.5u
-xr4 e4 ea vssa rppd w=2u l=14.5u
-xr5 e5 ea vssa rppd w=2u l=14.5u
+xr1 e1 ea vssa rppd w=4u l=30u ; R_E, k about 1.6 at I_EE/10, twice the area of the first cut for matching
+xr2 e2 ea vssa rppd w=4u l=30u
+xr3 e3 ea vssa rppd w=4u l=30u
+xr4 e4 ea vssa rppd w=4u l=30u
+xr5 e5 ea vssa rppd w=4u l=30u
 
 * PAIR B, 1:4
 xq6 outn inp e6 vssa npn13G2 Nx=1 selft=0
@@ -19,11 +19,11 @@ xq7 outp inn e7 vssa npn13G2 Nx=1 selft=0
 xq8 outp inn e8 vssa npn13G2 Nx=1 selft=0
 xq9 outp inn e9 vssa npn13G2 Nx=1 selft=0
 xq10 outp inn e10 vssa npn13G2 Nx=1 selft=0
-xr6 e6 eb vssa rppd w=2u l=14.5u
-xr7 e7 eb vssa rppd w=2u l=14.5u
-xr8 e8 eb vssa rppd w=2u l=14.5u
-xr9 e9 eb vssa rppd w=2u l=14.5u
-xr10 e10 eb vssa rppd w=2u l=14.5u
+xr6 e6 eb vssa rppd w=4u l=30u
+xr7 e7 eb vssa rppd w=4u l=30u
+xr8 e8 eb vssa rppd w=4u l=30u
+xr9 e9 eb vssa rppd w=4u l=30u
+xr10 e10 eb vssa rppd w=4u l=30u
 
 * TAI2u
 xmta1 ea tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
