@@ -10,11 +10,27 @@ LOGIC_NETLIST := $(BUILD)/logic/sar_ctrl_cells.sp
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build cosim logic wake block test pytest signoff hbt-list logic-bench logic-reset clean
+.PHONY: all build cosim logic wake block test pytest signoff hbt-list logic-bench logic-reset layout layout-png clean
 
 all: wake
 
 build: cosim logic
+
+# LAYOUT
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := $(BUILD)/layout/doublet_gm.gds
+
+layout: $(LAYOUT_GDS)
+
+# Magic writes the GDS into its working folder, next to its own log.
+$(LAYOUT_GDS): layout/doublet_gm.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/doublet_gm.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+
+layout-png: $(LAYOUT_GDS) layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $(LAYOUT_GDS) layout/doublet_gm.png
 
 # LOGIC FOR D_COSIM
 

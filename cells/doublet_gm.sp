@@ -34,7 +34,6 @@ xmtb1 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
 xmtb2 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
 xmtb3 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
 xmtb4 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
-cwe ea eb 15f ; wire load
 
 * FED-FORWARD LOADS
 xmlp1 outp lg vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16
@@ -84,6 +83,4 @@ xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrati
 xmopp outp en vcm vdda sg13_hv_pmos w=1u l=0.5u
 xmonn outn enb vcm vssa sg13_hv_nmos w=1u l=0.5u
 xmopn outn en vcm vdda sg13_hv_pmos w=1u l=0.5u
-ctg tg vssa 20f ; wire load
-clg lg vdda 20f ; wire load
 .ends
