@@ -25,7 +25,7 @@ layout: $(LAYOUT_GDS)
 
 # Magic writes the GDS into its working folder, next to its own log.
 $(LAYOUT_GDS): layout/doublet_gm.tcl
-	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	mkdir -p $(BUILD)/layout && rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/doublet_gm.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || (tail -20 $(BUILD)/layout/magic.log; exit 1)
 

@@ -5,7 +5,7 @@
 # Ap is pair A on inp (xq1-xq4), An pair A on inn (xq5), Bp pair B on inp (xq6)
 # and Bn pair B on inn (xq7-xq10). Ap and Bn each have their centroid exactly at
 # the array centre. A single unit cannot sit on the centre, so An and Bp are
-# placed on either side of it, half a pitch (3.5 um) off. For a linear gradient
+# placed on either side of it, half a pitch (3.7 um) off. For a linear gradient
 # the built-in offsets of the two pairs then move together, which keeps the
 # third-order cancellation, and what is left is one common offset of one pitch
 # of gradient. The dummies (all terminals on vssa) give the end units the same

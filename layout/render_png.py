@@ -4,11 +4,13 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-size = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, size, size)
+box = view.active_cellview().cell.dbbox()
+height = round(width * box.height() / box.width())
+view.zoom_box(box.enlarged(1.0, 1.0))
+view.save_image(png, width, height)
