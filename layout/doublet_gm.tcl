@@ -1,21 +1,3 @@
-# Layout of doublet_gm from the kit's device generators and its npn13G2 cell.
-#
-# HBT array, one column of HBT and emitter resistor each, left to right:
-#   qcp  dum  Ap Bn Ap Bn An Bp Bn Ap Bn Ap  dum  qcn
-# Ap is pair A on inp (xq1-xq4), An pair A on inn (xq5), Bp pair B on inp (xq6)
-# and Bn pair B on inn (xq7-xq10). Ap and Bn each have their centroid exactly at
-# the array centre. A single unit cannot sit on the centre, so An and Bp are
-# placed on either side of it, half a pitch (3.7 um) off. For a linear gradient
-# the built-in offsets of the two pairs then move together, which keeps the
-# third-order cancellation, and what is left is one common offset of one pitch
-# of gradient. The dummies (all terminals on vssa) give the end units the same
-# surroundings as the inner ones, and the clamps sit outside them.
-#
-# Tail row: S R R S | A B B A C A B B A (S, R the CMFB pair, C its tail).
-# Load row: P N P N N P N P D N P P N N P P N, where P drives outp, N outn,
-# D is xmcd, and the P and N next to D are xmcp and xmcn. Both sets (eight
-# units each) have their centroid at D.
-
 set pr $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 # HELPERS
@@ -102,9 +84,10 @@ foreach cell [list $nsw2 $nsw1 $psw2 $psw1] {
     foreach p {D S G} { set pins($cell,$p) [pin $cell $p] }
 }
 
+# The HBTs come from the kit's own npn13G2 cell, kept read-only so that its layers
+# go out unchanged, because the GDS of Magic's npn generator fails the kit's deck.
 gds readonly true
 gds read $pr
-
 
 load doublet_gm
 units microns
@@ -136,6 +119,16 @@ foreach net $risers { set rx($net) [expr {60.0 + $i}]; incr i }
 
 # HBT ARRAY
 
+# One column of HBT and emitter resistor each, left to right:
+#   qcp  dum  Ap Bn Ap Bn An Bp Bn Ap Bn Ap  dum  qcn
+# Ap is pair A on inp (xq1-xq4), An pair A on inn (xq5), Bp pair B on inp (xq6)
+# and Bn pair B on inn (xq7-xq10). Ap and Bn have their centroids exactly at the
+# array centre. A single unit cannot sit on the centre, so An and Bp are placed
+# on either side of it, half a pitch (3.7 um) off. Under a linear gradient both
+# pairs then get the same input offset (half a pitch of gradient), which shifts
+# the doublet as a whole and keeps its third-order cancellation. The dummies
+# have every terminal on vssa and give the end units inner surroundings. LVS
+# drops them as shorted devices, so the schematic has none.
 set columns {
     {clamp outp outn}
     {dummy}
@@ -204,6 +197,9 @@ foreach net {outn outp inp inn vssa ea eb} {
 # TAIL ROW
 
 # unit: cell-relative drain and source strips at -0.69 and +0.69, gates at +-5.22
+# S R R S | A B B A C A B B A, where S and R are the CMFB pair (xmcs, xmcr) and
+# C is its tail xmct. Tails A and B have their centroid at C, and S and R share
+# one of their own.
 array set ntrack {ea 3.6 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9}
 set tails {
     {vdda ct cmx top} {cd ct vcm bottom} {cd ct vcm bottom} {vdda ct cmx top}
@@ -270,6 +266,9 @@ hwire m3 [expr {$yn + $swn(vtail)}] $xsw [expr {$xsw + 0.6}]
 
 # LOAD ROW
 
+# P N P N N P N P D N P P N N P P N, where P drives outp, N outn and D is xmcd.
+# The P and N beside D are xmcp and xmcn. Both sets of eight have their centroid
+# at D, and the seven fed-forward units of each side sit 1/7 of a pitch off it.
 array set ptrack {outp 3.6 outn 2.7 vdda 0.9}
 set loads {
     {outp lg} {outn lg} {outp lg} {outn lg} {outn lg} {outp lg} {outn lg} {outp cd}
@@ -363,7 +362,8 @@ vwire m4 $rx(vssa) $ytap [expr {$yn + $ntrack(vssa)}] 0.4
 
 # CM SENSE
 
-# 20 segments of 30 um in series for each 600 um resistor
+# Each 600 um resistor is 20 straight segments of 30 um in series, which LVS
+# merges. The generator's snake form extracts as no device at all.
 set yrs [expr {$ytg - 15.24}]
 set xrsp -37.0
 set xrsn -14.0

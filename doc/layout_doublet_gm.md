@@ -1,0 +1,42 @@
+# Layout of doublet_gm
+
+The cell is drawn by `layout/doublet_gm.tcl`, a Magic script that places the kit's generated MOS, rppd and cap_cmim cells and the kit's own npn13G2 cell and wires them by hand. `make layout` writes build/layout/doublet_gm.gds, and `make layout-png` redraws layout/doublet_gm.png from it.
+
+![doublet_gm](../layout/doublet_gm.png)
+
+## Floorplan
+
+We placed the fourteen HBT columns in the middle, each HBT with its 4 um by 30 um emitter resistor directly above it. The tail row sits below the array and the load row, in one n-well, above it. The enable switches of each row sit at its right-hand end, behind a channel of Metal4 risers that carries the nets shared between rows. The CM sense resistors and their bypass capacitors are on the left, and the two compensation capacitors on the right.
+
+| group | placement | matching |
+|---|---|---|
+| HBTs and emitter resistors | qcp, dummy, Ap Bn Ap Bn An Bp Bn Ap Bn Ap, dummy, qcn at 7.4 um | Ap and Bn centred exactly, An and Bp half a pitch either side |
+| tails | S R R S, A B B A C A B B A at 2.22 um | A, B and C share one centroid, the CMFB pair its own |
+| loads | P N P N N P N P D N P P N N P P N at 3.0 um | the eight units of each side centred on the diode xmcd |
+
+Ap is pair A on inp, An pair A on inn, Bp pair B on inp and Bn pair B on inn. Two single units cannot both sit on the centre of the array. With An and Bp placed symmetrically about it, a linear gradient gives both pairs the same input offset of half a pitch of gradient. The doublet is then shifted as a whole and keeps its third-order cancellation.
+
+The two dummy HBTs and their resistors have every terminal on vssa. LVS drops them as shorted devices, so the schematic needs no dummy. Every N+ area lies within 20 um of a tied substrate contact through the guard rings of the emitter resistors and a tie strip under the tail row.
+
+## Kit workarounds
+
+- Magic writes rppd without EXTBlock. The script adds it to each resistor cell as a mask hint (MASKHINTS_EXTBLOCK), 0.18 um around the poly, so the layer comes out of Magic itself.
+- The rppd generator's snake form is extracted as no device. Each 600 um sense resistor is therefore 20 straight segments of 30 um in series, which LVS merges into one. The 38 extra heads add about 0.85 % to the simulated resistance (rz = 35 ohm um per head).
+- The tie strips need their diffusion drawn 0.8 um wide around a 0.3 um contact row. A contact row alone failed Cnt.c and Cnt.g2 on every contact.
+- At a pitch of 7.0 um the pSD rings of the HBT cells were 0.3 um apart and failed pSD.b (0.31 um). The pitch is 7.4 um.
+
+## Results
+
+All figures come from the extracted cell in signoff/doublet_gm.toml, from one `signoff run signoff/doublet_gm.toml -j 2` (verdict SIGNOFF PASS).
+
+| check or figure | result |
+|---|---|
+| DRC, kit decks | 0 errors |
+| LVS | match |
+| area | 16766 um2 |
+| wiring capacitance | 763.8 fF |
+| cell_cmfb phase margin, typical (code 11) | 59.8 deg |
+| cell_cmfb phase margin, slow_cold (code 29) | 69.7 deg |
+| cell_cmfb phase margin, fast_hot (code 4) | 52.3 deg |
+
+The extracted netlist carries the HBTs with nx=1 only, so they are simulated with the kit's default self-heating (selft=1). The cell_cmfb testbench converged at all three corners with it.
