@@ -14,7 +14,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 
 all: wake
 
-build: cosim logic
+build: cosim logic layout
 
 # LAYOUT
 
