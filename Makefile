@@ -10,11 +10,11 @@ LOGIC_NETLIST := $(BUILD)/logic/sar_ctrl_cells.sp
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build cosim logic wake block test pytest signoff hbt-list logic-bench logic-reset layout layout-png clean
+.PHONY: all build cosim logic wake block test pytest signoff hbt-list logic-bench logic-reset layout extracted layout-png clean
 
 all: wake
 
-build: cosim logic layout
+build: cosim logic layout extracted
 
 # LAYOUT
 
@@ -28,6 +28,15 @@ $(LAYOUT_GDS): layout/doublet_gm.tcl
 	mkdir -p $(BUILD)/layout && rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/doublet_gm.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+
+# signoff's extraction, with the schematic's selft=0 put back on every HBT (see the script).
+EXTRACTED := $(BUILD)/extracted/doublet_gm_selft0.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) cells/doublet_gm.sp tools/extracted_selft.py
+	signoff extract signoff/doublet_gm.toml doublet_gm > /dev/null
+	$(PYTHON) tools/extracted_selft.py $(BUILD)/extracted/doublet_gm.spice $@
 
 layout-png: $(LAYOUT_GDS) layout/render_png.py
 	$(PYTHON_EXE) layout/render_png.py $(LAYOUT_GDS) layout/doublet_gm.png

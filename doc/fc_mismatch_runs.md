@@ -1,11 +1,21 @@
 # fc_mismatch runs
 
-The row fc_mismatch asks that ten fixed-seed mismatch samples at typical all calibrate to 19 to 21 MHz. Every run below is the calibration testbench in a full `signoff run`, on the schematic, with the same seeds.
+The row fc_mismatch asks that ten fixed-seed mismatch samples at typical all calibrate to 19 to 21 MHz. Every run below is the calibration testbench over the same ten seeds (`signoff sim signoff/doublet.toml calibration --corner typical --samples 10`, or a full `signoff run`).
+
+## Runs of the first circuit
+
+These three runs were not aimed at the spread, and they do not count as attempts at the row.
 
 | run | design | corner frequencies of the ten samples | outside |
 |---|---|---|---|
 | 1 | first integration, C_R 48.4 um square | 19.4 to 22.8 MHz | above 21 MHz |
 | 2 | revised tail DAC, C_R 47.6 um square | 18.89 to 20.91 MHz | one below 19 MHz |
-| 3 | reset dummies in the replica, filter started after VCM | 19.32 to 21.16 MHz, mean 20.25 MHz, sigma 0.65 MHz | two above 21 MHz |
+| 3 | reset dummies in the replica, filter started after VCM | 19.32 to 21.16 MHz, mean 20.25 MHz, sigma 0.65 MHz (3.2 %) | two above 21 MHz |
 
-The spread is larger than the plan's 2.4 % budget. Run 3 gives a sigma of 3.2 %, and its mean sits 1.2 % above 20 MHz. The corner follows G2 G3 / (G4 G5), so the HBT area mismatch of four cells adds up, and the code's quantization adds about 0.6 % (1 sigma). Runs 2 and 3 were not aimed at the spread. The levers are a mean set back to 20 MHz through C_R, and a larger degeneration k, traded against the enabled current (1.54 mA against 1.7 mA) and the noise (102 uV against 150 uV at fast_hot). The row stays on the pending list until the mismatch work closes it.
+With mismatch confined to one block at a time, the comparator alone spread the code from 7 to 13 (sigma 3.9 %), the five cells 1.7 %, their HBTs alone 1.8 %, the replica's string, C_R and switches 0.9 % and the bias blocks 0.5 %.
+
+## Attempts at the row
+
+| attempt | what changed, and why | corner frequencies | mean, sigma | outside |
+|---|---|---|---|---|
+| 1 | Comparator auto-zeroed at its decision point with a gain of 24 to the latch (its share was the largest), degeneration raised to k near 1.6 with emitter resistors of twice the area, exponential trim law (smaller steps near the typical code), ramp held during strobe. doublet_gm extracted. C_R 47.6 um square. | 18.90 to 20.31 MHz over eight samples; samples 3 and 4 did not run (the kit's isolbox model in cm_ref stopped the power-down operating point) | 19.66 MHz, 0.42 MHz (2.1 %) | sample 2 at 18.90 MHz |
