@@ -5,14 +5,14 @@ doublet_gm transconductance, output conductance, current and VCE
 * SUPPLY AND BIAS
 vdd vdda 0 {vdd}
 vddut vdda vdut 0
-* VCM(T) of the CM reference and a PTAT I_EE of 194 uA at 27 C
+* VCM(T) of the CM reference and a PTAT I_EE of 202 uA at 27 C
 bvcm vcmt 0 v = temper < 27 ? 1.53 + (temper - 27) * 0.11 / 67 : 1.53 + (temper - 27) * 0.14 / 98
 vcm vcm vcmt 0
 ven en 0 {vdd}
 venb enb 0 0
-bitail vdda vtail i = 194u / 8 * (temper + 273.15) / 300.15
+bitail vdda vtail i = 202u / 8 * (temper + 273.15) / 300.15
 xmtd vtail vtail 0 0 sg13_hv_nmos w=10u l=1u
-biload vload 0 i = 194u / 16 * (temper + 273.15) / 300.15
+biload vload 0 i = 202u / 16 * (temper + 273.15) / 300.15
 xmld vload vload vdda vdda sg13_hv_pmos w=10u l=2u
 
 * DUT WITH HELD OUTPUTS

@@ -5,8 +5,8 @@ bvcm vcmt 0 v = temper < 27 ? 1.53 + (temper - 27) * 0.11 / 67 : 1.53 + (temper 
 vcm vcm vcmt 0
 ven en 0 {vdd}
 venb enb 0 0
-bitail vdda vtail i = 194u / 8 * (temper + 273.15) / 300.15
-biload vload 0 i = 194u / 16 * (temper + 273.15) / 300.15
+bitail vdda vtail i = 202u / 8 * (temper + 273.15) / 300.15
+biload vload 0 i = 202u / 16 * (temper + 273.15) / 300.15
 
 * The bias diodes take mm_ok=0. In the filter the tail DAC feeds all five cells, so its own
 * mismatch moves every Gm together and drops out of the corner.
