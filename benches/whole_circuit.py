@@ -41,9 +41,13 @@ def netlist_lines(schematic):
     return lines
 
 
-def simulate(folder, name, title, body, schematic=False):
-    """Write and run one deck in folder; fail on any ngspice error."""
-    header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"'] + netlist_lines(schematic)
+class SimulationError(Exception):
+    pass
+
+
+def run_deck(folder, name, title, body, schematic=False, options=()):
+    """Write and run one deck in folder; raise SimulationError on any ngspice error."""
+    header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', *options] + netlist_lines(schematic)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header + body + [".end"]) + "\n")
     log = folder / f"{name}.log"
@@ -51,9 +55,17 @@ def simulate(folder, name, title, body, schematic=False):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
-        sys.stderr.write(text[-3000:])
-        raise SystemExit(f"{name}: ngspice failed, see {log}")
+        raise SimulationError(text)
     return text
+
+
+def simulate(folder, name, title, body, schematic=False):
+    """run_deck that fails the testbench on any ngspice error."""
+    try:
+        return run_deck(folder, name, title, body, schematic)
+    except SimulationError as error:
+        sys.stderr.write(str(error)[-3000:])
+        raise SystemExit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
 
 
 def wake(folder, schematic=False):
@@ -82,7 +94,22 @@ def wake(folder, schematic=False):
         "write wake.raw",
         ".endc",
     ]
-    simulate(folder, "wake", "Wake-up of the whole circuit", body, schematic)
+    # The power-down operating point, with most HBTs at zero current, stops gmin and source stepping
+    # in some mismatch samples at the configured gmin of 1e-14 S and in others at the default 1e-12 S.
+    # A deck that stops in its initial point is run once more at the other gmin, and both logs are kept.
+    try:
+        run_deck(folder, "wake", "Wake-up of the whole circuit", body, schematic)
+    except SimulationError as error:
+        if "initial timepoint" not in str(error):
+            sys.stderr.write(str(error)[-3000:])
+            raise SystemExit(f"wake: ngspice failed, see {folder / 'wake.log'}")
+        sys.stderr.write("wake: the power-down operating point failed at gmin 1e-14 S, run again at 1e-12 S\n")
+        (folder / "wake.log").rename(folder / "wake_gmin_1e-14.log")
+        try:
+            run_deck(folder, "wake", "Wake-up of the whole circuit", body, schematic, [".option gmin=1e-12"])
+        except SimulationError as again:
+            sys.stderr.write(str(again)[-3000:])
+            raise SystemExit(f"wake: ngspice failed at both gmin values, see {folder / 'wake.log'}")
     data = rawfile.vectors(folder / "wake.raw", "tran")
     time = data["time"].real
     done = data["v(cal_done)"].real > vddd / 2
