@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 to N3, which changed the architecture and are reviewed here the same way. Each row names the test or run that covers it and whether that run exists now.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 to N3, which changed the architecture and are reviewed here the same way. The review of the first circuit gave V1 to V10. The new degeneration and the exponential trim law were given, before they were designed, to a reviewer who had no part in them, and T1 to T7 are what that review showed by calculation and short simulations. Each row names the test or run that covers it and whether that run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - A unit rppd emitter resistor on every HBT, with I_unit R_E / VT near 1.5 (see S4).
      - Row fc_mismatch, ten fixed-seed samples of the calibration testbench.
-     - Runs in CI and misses (19.32 to 21.16 MHz, sigma 3.2 %, see the fc_mismatch runs note). Judged when corners and mismatch are closed.
+     - Closed by the runs of V1 (degeneration trade, gm_mismatch) and the fc_mismatch attempts.
    * - R2
      - The same row: G5's offset (2.1 mV sigma) against a 20 mV V_R moves the code by 10 %, the preamplifier's 5.2 mV against 200 mV by 2.6 %.
      - high
      - G5 is chopped at mid-window (input taps and C_R connection swapped together). The preamplifier is auto-zeroed in the two reset cycles.
      - Row fc_mismatch; a ten-sample comparator run of its offset after auto-zero.
-     - Chopper and auto-zero built. The comparator's ten-sample run is open.
+     - Closed by the runs of V2 (comparator_mismatch, 0.42 mV sigma) and the fc_mismatch attempts.
    * - R3
      - powerdown_current at fast_hot with the clock running: flops clocking in reset draw over 20 uA.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Low-impedance drivers on V_TAIL and V_LOAD.
      - tail_dac full-scale step, settling time recorded beside its testbench.
-     - The first-cut DAC settles a full-scale step in about 55 ns on V_TAIL and 96 ns on V_LOAD against 40 ns (dac_step testbench at typical). Open and on the pending list.
+     - The exponential DAC settles an eight-code move in 33 to 42 ns on V_TAIL and 53 to 66 ns on V_LOAD against 40 ns (dac_step testbench at the three corners). Open and on the pending list.
    * - R9
      - fc_calibrated at fast_hot: truncation error and the buffer pole.
      - medium
@@ -121,3 +121,105 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - filter_en and cal_en rise twelve cycles after en is seen, once VCM has settled, so the integrating nodes start from VCM. The trials still start after 24 cycles.
      - Row vce_max; the logic testbench checks the twelve cycles.
      - Covered now. The highest VCE is now in G2 at the filter start at typical and 3.6 V, about 25 mV under the limit, so the crossing runs must look at it.
+   * - V1
+     - One doublet_gm at typical: at k = 1.46 the doublet holds a 1 % Gm drop to +-18.4 mV and a single pair of the same units and resistors to +-19.9 mV, while the cells' HBTs alone spread the corner by 1.8 %.
+     - high
+     - Degeneration raised to k near 1.6 with emitter resistors of twice the area (rppd w=4u l=30u), chosen from the measured trade: the per-cell Gm sigma falls with k (1.21 % at k = 1.0, 0.83 % at 1.46, 0.59 % at 2.0) and the enabled current rises with it. At this k the doublet is as linear as a single pair at the same current and 8 to 11 dB better than a pair at the same Gm.
+     - gm_mismatch and gm_trade block testbenches, the degeneration trade note; row fc_mismatch.
+     - Covered now. One cell spreads by 0.74 % at 202 uA (gm_mismatch, schematic); see the fc_mismatch runs for the row.
+   * - V2
+     - fc_mismatch sigma 3.2 %; with mismatch in the comparator alone the code spread from 7 to 13 (18.97 to 21.40 MHz).
+     - high
+     - The auto-zero stored the offset with both pairs of the differential-difference stage at zero, so their gain mismatch at 200 mV and the latch offset behind a gain of 4.5 stayed. The signal pair now sits on the threshold taps during auto-zero, a third gain stage raises the gain to the latch to about 24, and the latch fires 6 ns after strobe on a held ramp.
+     - comparator_mismatch block testbench (threshold error 0.42 mV sigma over ten samples at typical, was 5.64 mV); row fc_mismatch.
+     - Covered now. See the error budget note and the fc_mismatch runs note.
+   * - V3
+     - Corner step per code 5.8 % at fast_hot near code 0 with a linear DAC; ff, 3.0 V, 125 C calibrated to 20.947 MHz.
+     - high
+     - Exponential trim law: a base plus 5-bit binary trim of PTAT units into an rppd R_X, and an npn13G2 exponential converter, so I_EE = I_min r^code with r about 1.063. The supply dependence of the decision point went with the comparator repair of V2.
+     - dac_law block testbench; calibration at fast_hot with VDDA 3.0 V as a row of the project's configuration; trim_step block testbench.
+     - The corner moves 2.91 % for one code at fast_hot (code 7, trim_step on the schematic). Every corner and crossing run keeps at least four codes at each end (codes 6 to 24 on the schematic, 8 to 27 on the extracted cell).
+   * - V4
+     - hd3 and noise held code 9, which no corner calibrates to; cmfb used ideal VCM, tail and load sources.
+     - medium
+     - hd3, noise and noise_schematic wake the circuit with the logic acting and measure at the code found. cmfb and cell_cmfb wake first and feed both broken biquads from the real ptat_bias, cm_ref and tail_dac at the code found.
+     - Rows hd3, output_noise, output_noise_schematic, cmfb_phase_margin, cell_cmfb_phase_margin.
+     - Covered now.
+   * - V5
+     - ss, 3.6 V, 1.08 V, -40 C: the 1.8 us calibration window ended in the fifth trial; supply_ok rose 0.45 us after pd.
+     - medium
+     - Every wake-up in a command testbench runs to 2.3 us after the pd edge and stops at cal_done. The monitor's sense transistor went from l = 6 um to 5 um, as far as its 0.7 V hold at ff, 125 C allows.
+     - shifters block testbench (release 344 ns at ss, -40 C, 3.6 V, was 445 ns); calibration at the crossings.
+     - Window covered. The release is shortened by 23 % only, see the monitor release note.
+   * - V6
+     - cm_ref follower VCE 0.047 V at slow_cold.
+     - medium
+     - The collector nMOS of the follower sits in an isolated p-well with its bulk on its source, twice as wide.
+     - cm_ref block testbench: follower VCE 0.338 V at slow_cold, 0.565 V at fast_hot, pin steps and turn-on.
+     - Covered now.
+   * - V7
+     - The comparator's bias shunt drew 20 to 30 uA whenever it was off; the cascode pMOS left saturation at fast_hot.
+     - medium
+     - A series switch in the icmp input lets the ptat_bias output float up when off. The stack pMOS are ten times wider and the stack resistors 88 kohm.
+     - comparator block testbench (i_off_ua under 0.01 uA, VDS 0.433 V against VDSAT 0.192 V at fast_hot).
+     - Covered now.
+   * - V8
+     - chop fell on the edge that raised strobe, so the replica integrated while the comparator decided.
+     - medium
+     - chop stays high through strobe, and the replica's output switches go through NOR gates with strobe, so both paths open on the strobe edge and the ramp is held. The latch fires about 6 ns later.
+     - Logic testbench checks the trial shape (chop high through strobe); calibration rows.
+     - Covered now.
+   * - V9
+     - DAC settling 55 and 96 ns against the 40 ns of two reset cycles; vce_max 24 mV under the limit at typical.
+     - medium
+     - New line drivers with the exponential DAC. The stress sequence ends with a wake-up from power-down with en already high.
+     - dac_step block testbench; row vce_max on the extracted cell.
+     - vtail settles an eight-code move in 33 to 42 ns and vload in 53 to 66 ns. Open, on the pending list (dac_settling). vce_max with the new sequence in the sign-off table.
+   * - V10
+     - An own LU.b and wide-metal script would repeat signoff's drc, which runs the kit's decks with those rules.
+     - low
+     - Not written. The pending list says so under layout_rules_script, and so does the README.
+     - signoff's drc on the drawn cell.
+     - Closed by the drawn cell passing drc.
+   * - T1
+     - Exponential law as proposed (r 1.05, I_min 0.55 I_EE0): only 2 to 3 codes left below at the fast corners.
+     - high
+     - r near 1.063 with I_min set so that every corner and crossing keeps four codes.
+     - dac_law; calibration at the corners and crossings.
+     - Covered now (codes 7 to 23 at four crossings, schematic).
+   * - T2
+     - Almost no k0 in 1.0 to 2.0 meets a 1.5 % sigma, the current limit and the 3 % step together.
+     - high
+     - k near 1.6 with emitter resistors of twice the area. The sigma aim is kept and the ten-sample row is judged.
+     - fc_mismatch row.
+     - See the fc_mismatch runs note.
+   * - T3
+     - The converter's output HBTs would see about 2.5 V at 3.6 V without a cascode.
+     - high
+     - hv nMOS cascode with a VBE-referenced gate; every HBT node pulled to VSSA when off.
+     - dac_law and dac_ramp (at most 0.89 V); row vce_max.
+     - Covered now.
+   * - T4
+     - Converter mismatch of 4 + 4 units is 1.3 codes sigma.
+     - medium
+     - 16 reference and 8 output units, 0.71 code sigma by calculation, 2.1 codes at 3 sigma.
+     - Not simulated over mismatch samples.
+     - Open.
+   * - T5
+     - The fed-forward loads overran the CMFB at low codes at ff, -40 C, 3.6 V (fixed 11 % under-copy of the load reference).
+     - high
+     - The load reference copies one load unit at its own VSD through a pMOS cascode held near VCM; the fixed trim is gone.
+     - dac_law load ratio 0.89 to 1.09 at seven corners; cmfb rows.
+     - MOS mismatch seeds of the CMFB at the crossing not run.
+   * - T6
+     - A mean within 0.5 % and a sigma of 1.5 % cannot both hold reliably over ten samples, and the replica's chord error is not budgeted.
+     - medium
+     - The mean is set through C_R from the ten-sample run; the chord error is part of the spread recorded per corner.
+     - fc_mismatch runs note.
+     - Mean and sigma per attempt in the fc_mismatch runs note.
+   * - T7
+     - Reset code 9 is far from the typical code under the new law.
+     - low
+     - NOMINAL_CODE is 14.
+     - Logic testbench.
+     - Covered now.

@@ -6,12 +6,14 @@ kutra-doublet is a second-order Butterworth Gm-C low-pass filter with a 20 MHz c
  inp,inn --> G1 --> node 1 (C1) --> G3 --> node 2 (C2) --+--> out_buffer --> outp,outn (2 pF)
                        ^                    ^   |         |
                        +------- G2 <--------+---+--- G4 <-+
- vref --> I_REF --> ratio string on VCM --> G5 replica (C_R, reset, chop) --> comparator --> sar_ctrl
- ptat_bias --> tail_dac (code[4:0] through level_up) --> V_TAIL, V_LOAD to G1..G5
+ vref --> I_REF --> ratio string on VCM --> G5 replica (C_R, reset, chop, hold) --> comparator --> sar_ctrl
+ ptat_bias --> tail_dac (code[4:0] through level_up, exponential law) --> V_TAIL, V_LOAD to G1..G5
  ptat_bias --> cm_ref --> VCM (pin vcm, CMFB of G1..G5)        vddd_monitor --> safe state of every level_up
 ```
 
-Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:4 from ten unit HBTs, an rppd emitter resistor on each unit (I_EE/10 R_E about 1.46 VT), hv pMOS loads fed forward from V_LOAD and a differential-pair CMFB. The biquad is a Tow-Thomas loop of four identical cells with C1 = 2 C2. The fifth cell integrates a reference voltage on C_R for four clock cycles in each of five SAR trials, and an auto-zeroed comparator judges the ramp against a threshold from the same resistor string. The SAR controller is synthesisable SystemVerilog.
+Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:4 from ten unit HBTs in common centroid, an rppd emitter resistor on each unit (w 4 um, l 30 um, so that I_EE/10 R_E is about 1.6 VT at the typical code), hv pMOS loads fed forward from V_LOAD and a differential-pair CMFB. The biquad is a Tow-Thomas loop of four identical cells with C1 = 2 C2. The tail DAC turns a base plus a 5-bit binary trim of PTAT unit currents into a voltage on an rppd resistor, and an npn13G2 exponential converter makes the tail current I_min r^code with r about 1.063, so one code moves the corner by a nearly constant fraction. The fifth cell integrates a reference voltage on C_R for four clock cycles in each of five SAR trials and holds the ramp while the comparator decides. The comparator's preamplifier is auto-zeroed with both of its input pairs on the threshold taps, so its gain mismatch at the threshold is stored along with its offset. The SAR controller is synthesisable SystemVerilog. doublet_gm is drawn (layout/doublet_gm.tcl, Magic) and runs extracted in every whole-circuit testbench.
+
+![doublet_gm layout](layout/doublet_gm.png)
 
 ## Results
 
