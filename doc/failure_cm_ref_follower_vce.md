@@ -8,7 +8,7 @@ The collector is now driven by a wide hv nMOS follower whose gate sits on the re
 
 The soft saturation was deeper than that note said. The follower ran with VCE of 0.044 V at slow_cold, 0.103 V at typical and 0.168 V at fast_hot, because the body effect of the collector nMOS (source about 1.5 V above the substrate) raised its VGS to about 1.1 V at -40 C. Raising its gate further is not possible, since the ptat_bias mirror that feeds icm has only 0.50 V left at 3.0 V and -40 C.
 
-The collector nMOS now sits in an isolated p-well (the kit's isolbox, n-ring on VDDA) with its bulk on its source, and is twice as wide. The cm_ref testbench (cm_ref alone, fed by ptat_bias, 5.5 pF on vcm, +-5 uA steps into the pin) gives, on the schematic:
+The collector nMOS now sits in an isolated p-well (n-ring on VDDA, its junction modelled by the kit's dpwdnw diode) with its bulk on its source, and is twice as wide. The cm_ref testbench (cm_ref alone, fed by ptat_bias, 5.5 pF on vcm, +-5 uA steps into the pin) gave, on the schematic, with the kit's isolbox model before its substrate junction was left out (see the note on the extracted operating point):
 
 | corner | follower VCE before | after | VCM after | pin shift for +5 / -5 uA | settling to 1 mV after the step | turn-on to 1 % after en |
 |---|---|---|---|---|---|---|
