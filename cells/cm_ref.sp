@@ -26,9 +26,8 @@ xqf2 ncol rtop vcm vssa npn13G2 Nx=1 selft=0
 * Its nMOS sits in an isolated p-well tied to its source: with the substrate as bulk its VGS
 * rose to about 1.1 V at -40 C and the followers saturated.
 xmcol nsup ngc ncol ncol sg13_hv_nmos w=80u l=0.5u ng=4    ; wide, VGS near threshold
-* The well's n-ring sits on vdda. Its junction to the substrate is left out, because the kit's
-* isolbox model of it stopped the power-down operating point in two of ten mismatch samples.
-xiso ncol vdda dpwdnw w=24u l=12u                     ; isolated p-well of xmcol to its n-ring
+* The well's n-ring sits on vdda. Its junctions (about 30 fF, reverse biased) are not modelled:
+* the kit's isolbox model stopped the power-down operating point in two of ten mismatch samples.
 xmsup nsup enb vdda vdda sg13_hv_pmos w=10u l=0.5u
 
 * SINK, 2 x ICM
