@@ -34,8 +34,8 @@ EXTRACTED := $(BUILD)/extracted/doublet_gm_selft0.spice
 
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT_GDS) cells/doublet_gm.sp tools/extracted_selft.py
-	signoff extract signoff/doublet_gm.toml doublet_gm > /dev/null
+$(EXTRACTED): $(LAYOUT_GDS) cells/doublet_gm.sp layout/extraction.toml tools/extracted_selft.py
+	signoff extract layout/extraction.toml doublet_gm > /dev/null
 	$(PYTHON) tools/extracted_selft.py $(BUILD)/extracted/doublet_gm.spice $@
 
 layout-png: $(LAYOUT_GDS) layout/render_png.py

@@ -11,13 +11,7 @@ from doublet_meas import measure, rawfile  # noqa: E402
 
 
 def response(folder, code):
-    body = whole_circuit.static_lines(code) + [
-        "einp inp_source 0 vcm 0 1",
-        "vinp inp_drive inp_source dc 0 ac 0.5",
-        "rinp inp_drive inp 100",
-        "einn inn_source 0 vcm 0 1",
-        "vinn inn_drive inn_source dc 0 ac 0.5 180",
-        "rinn inn_drive inn 100",
+    body = whole_circuit.static_lines(code) + whole_circuit.input_lines("dc 0 ac 0.5", "dc 0 ac 0.5 180") + [
         ".control",
         "save v(outp) v(outn)",
         "ac dec 50 100k 200meg",

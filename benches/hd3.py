@@ -16,13 +16,8 @@ PEAK = 0.030
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     code, _ = whole_circuit.wake(folder)
-    body = whole_circuit.static_lines(code) + [
-        "einp inp_source 0 vcm 0 1",
-        f"vinp inp_drive inp_source sin(0 {PEAK / 2:g} {FUNDAMENTAL:g})",
-        "rinp inp_drive inp 100",
-        "einn inn_source 0 vcm 0 1",
-        f"vinn inn_drive inn_source sin(0 {-PEAK / 2:g} {FUNDAMENTAL:g})",
-        "rinn inn_drive inn 100",
+    body = whole_circuit.static_lines(code) + whole_circuit.input_lines(
+        f"sin(0 {PEAK / 2:g} {FUNDAMENTAL:g})", f"sin(0 {-PEAK / 2:g} {FUNDAMENTAL:g})") + [
         ".control",
         "save v(outp) v(outn)",
         "tran 0.5n 2.5u 0 0.5n",

@@ -21,12 +21,7 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     code, _ = whole_circuit.wake(folder, schematic)
-    body = whole_circuit.static_lines(code) + [
-        "einp inp_source 0 vcm 0 1",
-        "vinp inp_drive inp_source dc 0 ac 1",
-        "rinp inp_drive inp 100",
-        "einn inn_source 0 vcm 0 1",
-        "rinn inn_source inn 100",
+    body = whole_circuit.static_lines(code) + whole_circuit.input_lines("dc 0 ac 1", "dc 0") + [
         ".control",
         "noise v(outp,outn) vinp dec 20 10k 100meg",
         "setplot noise2",

@@ -120,6 +120,18 @@ def wake(folder, schematic=False):
     return code, t_done
 
 
+def input_lines(positive, negative):
+    """The preceding stage on pin vcm, each side through 100 ohm, with the given source values."""
+    return [
+        "einp inp_source 0 vcm 0 1",
+        f"vinp inp_drive inp_source {positive}",
+        "rinp inp_drive inp 100",
+        "einn inn_source 0 vcm 0 1",
+        f"vinn inn_drive inn_source {negative}",
+        "rinn inn_drive inn 100",
+    ]
+
+
 def static_lines(code):
     """The whole circuit in run at a fixed code, logic levels held."""
     return [f".param code={code}", f'.include "{ROOT / "benches/static_common.inc"}"']

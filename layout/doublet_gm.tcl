@@ -53,6 +53,12 @@ proc portlabel {name layer x y index} {
     port make $index
 }
 
+# Names an inner net as in the schematic, so that testbenches can probe it.
+proc netlabel {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name FreeSans 0.3um 0 0 0 c $layer
+}
+
 # Magic writes no EXTBlock for rppd, so it goes in as a mask hint around the body.
 proc extblock {cell} {
     units internal
@@ -139,6 +145,8 @@ set columns {
     {clamp outn outp}
 }
 
+# emitters named e1 to e10 as xq1 to xq10: Ap, An, Bp, Bn
+array set nextq {inp,ea 1 inn,ea 5 inp,eb 6 inn,eb 7}
 set i 0
 foreach column $columns {
     lassign $column kind cnet bnet enet
@@ -171,6 +179,10 @@ foreach column $columns {
     # emitter resistor above, emitter to its lower head
     place $remit $xc $yr
     vwire m2 $xc $yh [expr {$yr - 15.24}] 1.0
+    if {$kind eq "unit"} {
+        netlabel e$nextq($bnet,$enet) m2 $xc [expr {$yh + 3.0}]
+        incr nextq($bnet,$enet)
+    }
     if {$kind eq "dummy"} {
         # both heads on the guard ring, and the ring down to the vssa bus
         rect m1 [expr {$xc - 0.15}] [expr {$yr + 15.2}] [expr {$xc + 0.15}] [expr {$yr + 16.0}]

@@ -17,64 +17,73 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-Every circuit figure comes from the schematic, and the logic rows from the RTL. No cell is drawn yet, so nothing here is from an extracted layout, and the Verilog-A model is not built. They were made by one `signoff run signoff/doublet.toml` on the project as committed (verdict SIGNOFF OPEN), and the table names the testbench behind each row. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
+The extracted figures come from one `signoff run signoff/doublet.toml` on the project as committed, with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. The rows that this run could not measure at first (wakeup, supply, stress and startup, whose decks stopped on a diode model of cm_ref that was then taken out) come from `signoff sim signoff/doublet.toml wakeup supply_on supply_off stress startup` after that change. The schematic figures come from `signoff sim ... --schematic` of the same testbenches, and the logic rows from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner. Each cell gives the extracted figure first and the schematic one after the slash, where both were run.
 
-| row | limit | typical | slow_cold | fast_hot | testbench, source | status |
+| row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| fc_calibrated, corner after calibration | 19 to 21 MHz | 20.32 (code 10) | 20.14 (code 24) | 20.40 (code 3) | calibration, schematic | met |
-| fc_calibrated_2pct (stretch) | 19.6 to 20.4 MHz | 20.32 | 20.14 | 20.40 | calibration, schematic | met |
-| fc_mismatch, ten samples at typical | 19 to 21 MHz | 19.32 to 21.16 | | | calibration with mismatch, schematic | not met, two samples above 21 MHz |
-| wakeup_time, pd edge to cal_done with the output within 1 % | at most 2.0 us | 1.43 | 1.63 | 1.35 | wakeup, schematic | met |
-| function_typical, function_corners, DC gain after wake-up | -0.5 to 0.5 dB | -0.21 | -0.20 | -0.21 | wakeup, schematic | met |
-| hd3, 30 mV peak at 2 MHz | at most -40 dBc | -60.2 | -53.5 | -67.5 | hd3, schematic | met |
-| output_noise_schematic, 10 kHz to 100 MHz | at most 150 uV | 85.8 | 74.4 | 101.6 | noise_schematic, schematic | met |
-| output_noise, on the extracted cell | at most 150 uV | 85.8 | 74.4 | 101.6 | noise, schematic (no layout yet) | met on the schematic only |
-| enabled_current, both supplies | at most 1.7 mA | 1.54 | | | supply_on, schematic | met |
-| powerdown_current, both supplies, clock running | at most 2 uA | | | 0.64 | supply_off, schematic with the logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V | at most 1.5 V | 1.476 | 1.339 | 1.473 | stress, schematic | met |
-| cmfb_phase_margin, two cells on each node | at least 45 deg | 54.2 | 56.8 | 52.3 | cmfb, schematic | met |
-| bias_startup, after enable and after a supply ramp | at most 400 ns | 149.6 | 149.2 | 153.3 | startup, schematic | met |
+| fc_calibrated, corner after calibration (MHz) | 19 to 21 | 20.18 (code 16) / 20.25 (15) | 20.14 (27) / 20.01 (25) | 20.51 (8) / 20.53 (7) | calibration | met |
+| fc_calibrated_2pct (stretch) | 19.6 to 20.4 | 20.18 | 20.14 | 20.51 | calibration | missed at fast_hot by 0.11 MHz |
+| fc_mismatch, ten samples at typical (MHz) | 19 to 21 | 19.72 to 20.79 / 19.68 to 20.48 (attempt 2) | | | calibration with mismatch | met (mean 20.14, sigma 1.6 % extracted) |
+| fc_calibrated_fast_low_supply, own row (MHz) | 19 to 21 | | | 20.22 at 3.0 V | calibration | met |
+| fc_calibrated_slow_high_supply, own row (MHz) | 19 to 21 | | 19.84 at 3.6 V | | calibration | met |
+| wakeup_time, pd edge to cal_done with the output within 1 % (us) | at most 2.0 | 1.39 | 1.55 | 1.33 | wakeup | met |
+| function_typical, function_corners, DC gain after wake-up (dB) | -0.5 to 0.5 | -0.21 | -0.21 | -0.21 | wakeup | met |
+| hd3, 30 mV peak at 2 MHz (dBc) | at most -40 | -62.6 / -61.8 | -67.0 / -64.8 | -63.3 / -62.8 | hd3 | met |
+| output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.6 | 77.4 | 99.8 | noise | met |
+| output_noise_schematic (uV) | at most 150 | 86.6 | 77.7 | 101.1 | noise_schematic | met |
+| enabled_current, both supplies (mA) | at most 1.7 | 1.63 | | | supply_on | met |
+| powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.67 | supply_off, logic on standard-cell transistors | met |
+| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | VCE_T | VCE_S | VCE_F | stress | VCE_STATUS |
+| cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cmfb, real bias at the code found | met |
+| cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cell_cmfb | met |
+| bias_startup, after enable and after a supply ramp (ns) | at most 400 | 147 | 149 | 152 | startup | met |
 | logic_bench, failed checks of 281 | 0 | 0 | | | logic, RTL in Icarus Verilog | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic_reset, RTL in Icarus Verilog | met |
 | model_hd3_agreement, model_hd3_50dbc | within 3 dB, at most -50 dBc | | | | model, not built | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | flow, not built | not built |
 
-Rows that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
+The drawn cell passes the kit's DRC decks with no error and matches its schematic in LVS (`signoff run signoff/doublet_gm.toml`, verdict SIGNOFF PASS, 16766 um2, 764 fF of wiring). Its emitter resistors sit beside their HBTs in the same common-centroid pattern, and the script states the pattern (layout/doublet_gm.tcl, note in doc).
 
-- fc_mismatch misses on the schematic. Samples 1 and 3 of the ten fixed-seed samples calibrate to 21.16 and 21.13 MHz. This is the third recorded run of the row, and none of the changes between the runs was aimed at the spread (sigma 3.2 %).
+signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S (note in doc).
+
+The calibration finds codes 8 to 27 at the corners on the extracted cell and 7 to 25 on the schematic, and 7 to 23 at the crossings of the supply, temperature and passive corners (schematic), so four codes are left at each end everywhere that was run. One code moves the corner by 2.91 % at fast_hot (trim_step block testbench, schematic), the largest step of the calibrated codes.
+
+Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
+
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
-- The tail DAC settles a full-scale step in 55 ns on V_TAIL and 96 ns on V_LOAD, against the 40 ns of the two reset cycles (dac_step block testbench at typical).
+- The tail DAC settles a move of eight codes in 33 to 42 ns on V_TAIL and 53 to 66 ns on V_LOAD, against the 40 ns of the two reset cycles, and starts from en in 500 to 820 ns (dac_step block testbench).
+- The VDDD monitor releases 344 ns after pd at ss, -40 C and 3.6 V. A faster release of its sense scheme breaks its hold at ff, 125 C and 3.0 V.
+- The DAC converter's mismatch and the CMFB's MOS mismatch at the fast cold crossing were not simulated, and wakeup, stress, hd3 and noise were not run at the crossings.
+- There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
 
-The layout of doublet_gm and its own rule script, the model, the controller's flow, the planted faults, the runs at the crossings of the ranges, the mismatch runs of one cell and of the comparator, the make targets of the measurement code and the datasheet (with the uncalibrated spread) are not built yet and are listed there too.
+The datasheet, the model with its planted fault, the logic's planted fault and the make targets of the measurement code are listed there too. The design notes in doc hold the degeneration trade, the error budget, the fc_mismatch attempts, the crossings and the design review.
 
 ## CPU time
 
-Each testbench's CPU time at typical was taken from one `signoff sim` run per testbench on this machine, one ngspice thread each (`signoff sim signoff/doublet.toml BENCH --corner typical --samples 0 -j 1`). supply_off runs only at fast_hot and was timed there.
+Each testbench's time below is the wall time of one ngspice run (one thread) in the sign-off runs of the results table, with eight to ten runs sharing the eight cores of this machine, so it is close to the CPU time of the run.
 
-| testbench | runs in a whole sign-off | CPU time of one run |
+| testbench | runs in a whole sign-off | time of one run |
 |---|---|---|
-| calibration | 3 corners and 10 mismatch samples | 186 s |
-| wakeup | 3 corners | 277 s |
-| supply_on | typical | 269 s |
-| stress (both supply orders) | 3 corners at 3.6 V | 430 s |
-| supply_off | fast_hot | 191 s (at fast_hot) |
-| hd3 | 3 corners | 66 s |
-| noise, noise_schematic | 3 corners each | 8 s each |
-| startup | 3 corners | 11 s |
-| cmfb | 3 corners | 6 s |
+| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 250 to 320 s |
+| hd3 | 3 corners | 320 to 370 s |
+| noise, noise_schematic | 3 corners each | 240 to 280 s, 190 to 200 s |
+| cmfb, and cell_cmfb in signoff/doublet_gm.toml | 3 corners each | 240 to 260 s |
+| wakeup, supply_on | 3 corners, typical | 450 to 470 s |
+| supply_off | fast_hot | 260 s |
+| stress (both supply orders, ending with a wake-up from power-down with en high) | 3 corners at 3.6 V | about 1100 s (550 s for the first supply order) |
+| startup, and the planted PTAT fault | 3 corners each | 10 to 20 s |
+| drc of doublet_gm (kit decks) | once | 230 s |
 | logic, logic_reset | once each | 1 s each |
 
-supply_on runs the same deck as wakeup at typical, because the enabled-current row reads a testbench of its own, and the calibration testbench repeats the wake-up transient before its .ac run. Both repeats are in the total below.
-
-From these, a whole `signoff run` takes about 90 CPU minutes in 38 runs, of which the calibration testbench is 41 minutes. Its spec check took 878 s of wall time on the 8 cores of this machine, so about 45 minutes are to be expected on 2 cores.
+Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. That is about 230 CPU minutes for both configurations, so about 32 minutes on 8 cores, bound at the end by the three stress runs, and close to two hours on 2 cores, which is at the edge of CI's time limit. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell) and the wake-up that every command testbench repeats.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine that has the chip image (ngspice 45, Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`):
+Two commands do all the set-up on a fresh machine that has the chip image (ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`):
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for d_cosim, wakes the circuit at typical from power-down, calibrates and prints the code and the corner frequency |
+| `make` | builds the logic for d_cosim, the layout of doublet_gm and its extraction, wakes the circuit at typical from power-down, calibrates and prints the code and the corner frequency |
 | `make test` | runs the pytest tests of the measurement code, then `signoff run` on each configuration in signoff/ |
 
 `signoff` is the project's sign-off tool and is required. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what CI needs and calls `make test`.
@@ -85,14 +94,15 @@ While designing, one block testbench runs at one corner with `make block BENCH=g
 
 | folder | contents |
 |---|---|
+| layout | doublet_gm.tcl (Magic script of the drawn transconductor), its picture and the picture's generator (`make layout-png`) |
 | cells | one subcircuit a file: leaf cells doublet_gm, out_buffer, ptat_bias, cm_ref, tail_dac, comparator, level_up, level_down, vddd_monitor, and the parents biquad, replica and kutra_doublet |
 | rtl | sar_ctrl (SAR controller), clock_gate, and sar_cosim (the d_cosim wrapper) |
 | verif | self-checking logic testbench and the reset test |
 | benches | ngspice testbenches and their post scripts, and the block testbenches |
-| tools | doublet_meas (raw-file reader, -3 dB corner, FFT harmonics, worst pick, settling time), the HBT list generator for the stress testbench, the logic synthesis script and its SPICE writer |
-| tests | pytest tests of doublet_meas, inputs in tests/cases |
-| doc | design review table and one note for each design failure |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| tools | doublet_meas (raw-file reader, -3 dB corner, FFT harmonics, worst pick, settling time), the HBT list generator for the stress testbench, the logic synthesis script and its SPICE writer, and the copy of signoff's extraction with selft=0 |
+| tests | pytest tests of doublet_meas, inputs in tests/cases, and the planted faults (deliberate test bugs as patches) in tests/faults |
+| doc | design review table, the degeneration trade, the error budget, the fc_mismatch attempts, the crossings, the layout note, the tail DAC law and one note for each design failure |
+| signoff | the whole-circuit configuration (doublet.toml, kind models), the drawn cell's configuration (doublet_gm.toml, kind analog), the locked limits and the pending list |
 
 `benches/stress_hbts.inc` is generated by `make hbt-list` (tools/hbt_list.py) from the cells and is committed with its generator.
 
