@@ -171,4 +171,13 @@ gm_cell runs at the nominal 202 uA. At ss_cold_high_supply and ff_passives_wcs t
 
 ## Trim range at the crossings
 
-We did not run the calibration testbench at the crossings. The following is an estimate from the figures above. ss_cold_high_supply and ff_hot_low_supply are the two crossings of Exponential tail DAC (Law), which gives the needed I_EE as 375 and 127 uA (at 27 C) there, codes 26.0 and 4.3. ff_passives_wcs gives nearly the same fc at 202 uA as ss_cold_high_supply (17.24 against 17.03 MHz) and the same DAC range (56.8 against 57.4 uA at code 0), so it also needs a code near 26. ss_passives_bcs likewise matches ff_hot_low_supply (22.78 against 23.14 MHz, 129.5 against 130.6 uA), so it needs a code near 4 or 5. Both stay inside the 32 codes with four to five codes to spare at one end, before mismatch.
+The calibration testbench (whole circuit, logic acting, schematic) was run at four crossings with `signoff sim benches/blocks.toml calibration --corner CORNER`:
+
+| crossing | code found | corner after calibration | cal_done after pd |
+|---|---|---|---|
+| ss_cold_high_supply | 23 | 19.63 MHz | 1.63 us |
+| ff_hot_low_supply | 7 | 20.19 MHz | 1.33 us |
+| ff_passives_wcs | 23 | 19.69 MHz | 1.43 us |
+| ss_passives_bcs | 7 | 19.90 MHz | 1.35 us |
+
+Every crossing keeps at least seven codes at each end. These runs came before C_R was raised by 1.7 % to centre the mismatch mean, which moves the codes up by one or two. The estimate from the block figures (codes near 26 and near 4 to 5) was wider than the whole circuit needs. The two supply crossings are rows of signoff/doublet.toml (fc_calibrated_fast_low_supply and fc_calibrated_slow_high_supply), run on the extracted cell in every sign-off. wakeup, stress, hd3 and noise were not run at the crossings.
