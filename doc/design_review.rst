@@ -174,7 +174,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - New line drivers with the exponential DAC. The stress sequence ends with a wake-up from power-down with en already high.
      - dac_step block testbench; row vce_max on the extracted cell.
-     - vtail settles an eight-code move in 33 to 42 ns and vload in 53 to 66 ns. Open, on the pending list (dac_settling). vce_max with the new sequence in the sign-off table.
+     - vtail settles an eight-code move in 33 to 42 ns and vload in 53 to 66 ns. Open, on the pending list (dac_settling). vce_max now misses (1.60 to 1.82 V at 3.6 V, stress on the extracted cell) in the wake-up from standby while the DAC starts, and is on the pending list.
    * - V10
      - An own LU.b and wide-metal script would repeat signoff's drc, which runs the kit's decks with those rules.
      - low

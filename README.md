@@ -33,7 +33,7 @@ The extracted figures come from one `signoff run signoff/doublet.toml` on the pr
 | output_noise_schematic (uV) | at most 150 | 86.6 | 77.7 | 101.1 | noise_schematic | met |
 | enabled_current, both supplies (mA) | at most 1.7 | 1.63 | | | supply_on | met |
 | powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.67 | supply_off, logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | VCE_T | VCE_S | VCE_F | stress | VCE_STATUS |
+| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.60 | 1.72 | 1.82 | stress (VDDA-first order) | not met, a regression from the first circuit (1.476 V) |
 | cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cmfb, real bias at the code found | met |
 | cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cell_cmfb | met |
 | bias_startup, after enable and after a supply ramp (ns) | at most 400 | 147 | 149 | 152 | startup | met |
@@ -50,6 +50,7 @@ The calibration finds codes 8 to 27 at the corners on the extracted cell and 7 t
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
+- vce_max is missed on the extracted cell: 1.60 V at typical and 1.72 V at slow_cold in a unit HBT of G3 at the first trial, and 1.82 V at fast_hot in the comparator's input HBT as the replica and comparator start. Each peak falls in the wake-up from standby while the tail DAC, enabled together with the filter, is still starting (500 to 820 ns). The first circuit met the row, so this regression is the first thing to repair, for example by enabling the DAC with the bias so that its lines have settled before the filter and the replica start.
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
 - The tail DAC settles a move of eight codes in 33 to 42 ns on V_TAIL and 53 to 66 ns on V_LOAD, against the 40 ns of the two reset cycles, and starts from en in 500 to 820 ns (dac_step block testbench).
 - The VDDD monitor releases 344 ns after pd at ss, -40 C and 3.6 V. A faster release of its sense scheme breaks its hold at ff, 125 C and 3.0 V.
