@@ -17,7 +17,7 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-The extracted figures come from one `signoff run signoff/doublet.toml` on the project as committed, with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. The rows that this run could not measure at first (wakeup, supply, stress and startup, whose decks stopped on a diode model of cm_ref that was then taken out) come from `signoff sim signoff/doublet.toml wakeup supply_on supply_off stress startup` after that change. The schematic figures come from `signoff sim ... --schematic` of the same testbenches, and the logic rows from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner. Each cell gives the extracted figure first and the schematic one after the slash, where both were run.
+The extracted figures come from one run of `.ci/run` on a clean clone of the project (its `signoff run signoff/doublet.toml`), with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. That run ended in SIGNOFF FAIL on two items, which the project as committed has since dealt with: vce_max, which misses and now stands on the pending list with these figures, and the planted PTAT fault, whose first version stopped the faulted simulation at fast_hot instead of failing the row (the committed fault's copy, run by `signoff run signoff/doublet.toml --only faults`, missed bias_startup at all three corners with 2400 ns, and that run was stopped after ten minutes, before its clean reference run had finished). The schematic figures come from `signoff sim ... --schematic` of the same testbenches, and the logic rows from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner. Each cell gives the extracted figure first and the schematic one after the slash, where both were run.
 
 | row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The extracted figures come from one `signoff run signoff/doublet.toml` on the pr
 | output_noise_schematic (uV) | at most 150 | 86.6 | 77.7 | 101.1 | noise_schematic | met |
 | enabled_current, both supplies (mA) | at most 1.7 | 1.63 | | | supply_on | met |
 | powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.67 | supply_off, logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.60 | 1.72 | 1.82 | stress (VDDA-first order) | not met, a regression from the first circuit (1.476 V) |
+| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.60 | 1.72 | 1.82 | stress (both supply orders) | not met, a regression from the first circuit (1.476 V) |
 | cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cmfb, real bias at the code found | met |
 | cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.1 | 65.4 | 51.4 | cell_cmfb | met |
 | bias_startup, after enable and after a supply ramp (ns) | at most 400 | 147 | 149 | 152 | startup | met |
@@ -76,7 +76,7 @@ Each testbench's time below is the wall time of one ngspice run (one thread) in 
 | drc of doublet_gm (kit decks) | once | 230 s |
 | logic, logic_reset | once each | 1 s each |
 
-Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. That is about 230 CPU minutes for both configurations, so about 32 minutes on 8 cores, bound at the end by the three stress runs, and close to two hours on 2 cores, which is at the edge of CI's time limit. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell) and the wake-up that every command testbench repeats.
+Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. The spec check of signoff/doublet.toml took 1877 s of wall time in the clean-clone run on 8 cores, and the drawn cell's configuration adds about 8 minutes (DRC and cell_cmfb). That is about 230 CPU minutes for both configurations, so about 40 minutes on 8 cores, bound at the end by the three stress runs, and close to two hours on 2 cores, which is at the edge of CI's time limit. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell) and the wake-up that every command testbench repeats.
 
 ## Using it
 
