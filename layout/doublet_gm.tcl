@@ -59,6 +59,28 @@ proc netlabel {name layer x y} {
     label $name FreeSans 0.3um 0 0 0 c $layer
 }
 
+# A row of enable switches: each gate pad at ygate, drain and source strips run to their
+# tracks at ybase plus the offset that the array tracks gives each net.
+proc switches {list x0 pitch ygate gateoff ybase tracks} {
+    upvar #0 $tracks track
+    set k 0
+    foreach sw $list {
+        lassign $sw cell dnet gnet snet
+        set x [expr {$x0 + $pitch * $k}]
+        set yc [expr {$ygate - [lindex $::pins($cell,G) 1]}]
+        place $cell $x $yc
+        foreach p {D S} net [list $dnet $snet] {
+            lassign $::pins($cell,$p) px py
+            set ty [expr {$ybase + $track($net)}]
+            vwire m2 [expr {$x + $px}] [expr {$yc + $py}] $ty 0.2
+            via via2 [expr {$x + $px}] $ty
+        }
+        vwire m2 $x [expr {$ygate + $gateoff}] [expr {$ybase + $track($gnet)}]
+        via via2 $x [expr {$ybase + $track($gnet)}]
+        incr k
+    }
+}
+
 # Magic writes no EXTBlock for rppd, so it goes in as a mask hint around the body.
 proc extblock {cell} {
     units internal
@@ -253,22 +275,7 @@ array set swn {en 3.9 enb 4.8 vssa 0.9 tg 0.0 outp -1.8 outn -2.7 vtail -3.6 vcm
 set nswitches [list \
     [list $nsw2 tg en vtail] [list $nsw1 tg enb vssa] \
     [list $nsw1 outp enb vcm] [list $nsw1 outn enb vcm]]
-set k 0
-foreach sw $nswitches {
-    lassign $sw cell dnet gnet snet
-    set x [expr {$xsw + 1.72 * $k}]
-    set yc [expr {$ygs - [lindex $pins($cell,G) 1]}]
-    place $cell $x $yc
-    foreach p {D S} net [list $dnet $snet] {
-        lassign $pins($cell,$p) px py
-        set ty [expr {$yn + $swn($net)}]
-        vwire m2 [expr {$x + $px}] [expr {$yc + $py}] $ty 0.2
-        via via2 [expr {$x + $px}] $ty
-    }
-    vwire m2 $x [expr {$ygs + 0.15}] [expr {$yn + $swn($gnet)}]
-    via via2 $x [expr {$yn + $swn($gnet)}]
-    incr k
-}
+switches $nswitches $xsw 1.72 $ygs 0.15 $yn swn
 set xswr [expr {$xsw + 1.72 * 3 + 0.8}]
 hwire m3 [expr {$yn + $swn(vssa)}] [expr {$xn0 + 0.69}] $xswr
 foreach net {tg outp outn en enb} {
@@ -316,22 +323,7 @@ array set swp {en -3.9 enb -4.8 vdda 0.9 cd 1.8 outn 2.7 outp 3.6 vcm 4.5 lg 5.2
 set pswitches [list \
     [list $psw2 lg enb vload] [list $psw1 lg en vdda] [list $psw1 cd en vdda] \
     [list $psw1 outp en vcm] [list $psw1 outn en vcm]]
-set k 0
-foreach sw $pswitches {
-    lassign $sw cell dnet gnet snet
-    set x [expr {$xsw + 2.0 * $k}]
-    set yc [expr {$ygp - [lindex $pins($cell,G) 1]}]
-    place $cell $x $yc
-    foreach p {D S} net [list $dnet $snet] {
-        lassign $pins($cell,$p) px py
-        set ty [expr {$yp + $swp($net)}]
-        vwire m2 [expr {$x + $px}] [expr {$yc + $py}] $ty 0.2
-        via via2 [expr {$x + $px}] $ty
-    }
-    vwire m2 $x [expr {$ygp - 0.15}] [expr {$yp + $swp($gnet)}]
-    via via2 $x [expr {$yp + $swp($gnet)}]
-    incr k
-}
+switches $pswitches $xsw 2.0 $ygp -0.15 $yp swp
 set xpsr [expr {$xsw + 2.0 * 4 + 0.8}]
 foreach net {vdda outn outp lg} {
     hwire m3 [expr {$yp + $swp($net)}] $xpl $xpsr
