@@ -38,9 +38,11 @@ xuchop chopd chopa chopan vok vdda vddl vssa level_up
 xustr strd stra stran vok vdda vddl vssa level_up
 
 * BIAS, COMMON MODE AND TRIM
+* The tail DAC runs with the bias, in standby too, so V_TAIL and V_LOAD have settled before the filter
+* and the replica start. Each cell switches its own gate lines, so a live line lifts no idle cell.
 xptat ben itail icm ibuf icmp vdda vssa ptat_bias
 xcm ben icm vcm vdda vssa cm_ref
-xdac b0 b1 b2 b3 b4 cen fen itail vtail vload vdda vssa tail_dac
+xdac b0 b1 b2 b3 b4 cen ben itail vtail vload vdda vssa tail_dac
 
 * SIGNAL PATH
 xfilter inp inn n2p n2n vcm vtail vload fen fenn vdda vssa biquad
