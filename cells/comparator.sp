@@ -50,8 +50,8 @@ xpcg1 vcas pbias vdda vdda sg13_hv_pmos w=40u l=1u         $ 10 uA down each sta
 xpcg2 vcas pbias vdda vdda sg13_hv_pmos w=40u l=1u
 xncd1 vcas vcas cas_in vssa sg13_hv_nmos w=2u l=0.45u      $ a fifth of the cascode, same density
 xncd2 vcas vcas cas_ref vssa sg13_hv_nmos w=2u l=0.45u
-xrcs1 cas_in tail_in vssa rppd w=0.5u l=169u               $ 88 kohm, 0.88 V at 10 uA and 1.3 V at fast_hot
-xrcs2 cas_ref tail_ref vssa rppd w=0.5u l=169u
+xrcs1 cas_in tail_in vssa rppd w=0.5u l=125u               $ 65 kohm, 0.65 V at 10 uA and 0.96 V at fast_hot, so an input HBT switched off stays under 1.5 V
+xrcs2 cas_ref tail_ref vssa rppd w=0.5u l=125u
 xncoff vcas enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u      $ cascodes hard off in standby
 xccas vcas vssa cap_cmim w=12u l=12u                        $ 215 fF, holds the cascode gate against switch kicks
 

@@ -66,8 +66,8 @@ xmcp outp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
 xmcn outn cd vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CM LOOP COMPENSATION
-xccp outp vssa cap_cmim w=8u l=8u ; sets the CM crossover below the mirror pole
-xccn outn vssa cap_cmim w=8u l=8u
+xccp outp vssa cap_cmim w=8u l=12.5u ; sets the CM crossover below the mirror pole, with 45 deg at ff and -40 C
+xccn outn vssa cap_cmim w=8u l=12.5u
 
 * OUTPUT CLAMP
 xqcp outp outp outn vssa npn13G2 Nx=1 selft=0 ; one VBE of differential swing

@@ -104,7 +104,7 @@ set psw1 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 0.5 nf 1 topc 0 bot
 set remit [magic::gencell_makecell sg13g2::rppd w 4 l 30 bar 0]
 set rsense [magic::gencell_makecell sg13g2::rppd w 0.5 l 30 nx 20 bar 0]
 set csense [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
-set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
+set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 12.5]
 extblock $remit
 extblock $rsense
 units microns
@@ -416,7 +416,7 @@ foreach xr [list $xrsp $xrsn] xs [list $xsenp $xsenn] {
 
 set ycc 22.0
 foreach xcap {111.0 124.0} net {outp outn} {
-    place $ccomp $xcap $ycc
+    place $ccomp $xcap [expr {$ycc + 2.25}]   ;# 12.5 um tall, bottom edge where the 8 um cap had it
     set xt [expr {$xcap - 3.0}]
     via via3 $xt $bus($net)
     vwire m4 $xt $bus($net) [expr {$ycc - 9.0}]

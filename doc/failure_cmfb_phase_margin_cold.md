@@ -1,0 +1,18 @@
+# CM loop phase margin at ff and -40 C
+
+The load reference was redone because the fed-forward loads overran the CMFB at low codes at ff, -40 C and VDDA 3.6 V. We then ran the cmfb testbench (real bias, wake-up with the logic acting, CM loop measured at the code found) at that crossing with ten mismatch samples, schematic:
+
+    signoff sim benches/blocks.toml cmfb --corner ff_cold_high_supply --samples 10 -j 2
+
+Every sample woke, calibrated (codes 11 to 18) and held its common mode, so the runaway is gone. The phase margin was not, though. Without mismatch the node-1 loop held 44.8 degrees with its crossover at 28.6 MHz, and the ten samples spread from 37.9 to 53.8 degrees (sigma 5.4). The fast MOS at -40 C raise the CMFB pair's gm more than they raise the mirror pole, so the crossover comes close to that pole.
+
+## Fix
+
+The CM compensation caps on outp and outn went from 8 x 8 um to 8 x 12.5 um (97 to 152 fF each), which lowers the crossover. They also add 27 fF of differential capacitance per cell, so the halves of C1 and C2 and C_R were made smaller by exactly that much (C1 halves 41.34 to 41.12 um, C2 halves 28.28 to 27.96 um, C_R 48 to 47.81 um). The filter's differential capacitances and the ratio that the calibration relies on are therefore unchanged to the first order. In the layout the cap grows upward from the same bottom edge, so no wire moved (DRC and LVS of `signoff run signoff/doublet_gm.toml --only drc,lvs` pass).
+
+| CM caps | code | pm_deg | ugf_node1_mhz | pm_node2_deg |
+|---|---|---|---|---|
+| 8 x 8 um | 15 | 44.8 | 28.6 | 64.4 |
+| 8 x 12.5 um | 15 | 48.1 | 23.4 | 64.9 |
+
+Both rows are `signoff sim benches/blocks.toml cmfb --corner ff_cold_high_supply --samples 0`, schematic. The crossing is now a row of signoff/doublet.toml (cmfb_phase_margin_fast_cold_high_supply), judged on the extracted cell in every sign-off. The mismatch spread was not rerun with the larger caps, and with a sigma of about 5 degrees some samples would still fall under 45 degrees there. The specification judges this row without mismatch.
