@@ -121,6 +121,37 @@ xmlb vload vload nlt vssa sg13_hv_nmos w=100u l=0.7u
 xmlla nla nla vdda vdda sg13_hv_pmos w=24u l=2u
 xmllb vload nla vdda vdda sg13_hv_pmos w=24u l=2u
 
+* VPB START
+* Until vpb has come down to where the sense copy outruns its 0.5 uA sink, sns stays low and an 80 uA
+* sink helps the 20 uA diode pull vpb off VDDA. The trim sources load vpb with about 3 pF.
+xmps sns vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=2   ; 1 uA at the final vpb, twice the sink
+xmns sns ndi vssa vssa sg13_hv_nmos w=0.5u l=8u      ; 0.5 uA, the only run current of the start path
+xmoffsns sns enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmbs nbs sns vpb vdda sg13_hv_pmos w=4u l=0.5u
+xmbn nbs ndi vssa vssa sg13_hv_nmos w=20u l=2u       ; 80 uA while sns is low
+
+* CAL BOOST
+* While cal is high, the vtail pair gets 180 uA more tail and the vload pair 120 uA, and the extra
+* current of each side is taken out again before the mirror. The mirrors keep their run currents, so
+* the systematic offset of each follower, and with it the code that the calibration finds, does not
+* move when cal falls. The line is switched at a 10 uA mirror, not at vpb or ndi, so no trim source
+* sees an edge of cal.
+xmcs ncs ndi vssa vssa sg13_hv_nmos w=2.5u l=2u      ; 10 uA
+xmcsw vpc cal ncs vssa sg13_hv_nmos w=2u l=0.5u
+xmcd vpc vpc vdda vdda sg13_hv_pmos w=4u l=2u
+xmcn vnc vpc vdda vdda sg13_hv_pmos w=4u l=2u
+xmcnd vnc vnc vssa vssa sg13_hv_nmos w=2.5u l=2u
+xmtt2 ntt vpc vdda vdda sg13_hv_pmos w=72u l=2u      ; 180 uA
+xmtsa nta vnc vssa vssa sg13_hv_nmos w=22.5u l=2u    ; 90 uA
+xmtsb vtail vnc vssa vssa sg13_hv_nmos w=22.5u l=2u  ; 90 uA
+xmlt2 nlt vnc vssa vssa sg13_hv_nmos w=30u l=2u      ; 120 uA
+xmlsa nla vpc vdda vdda sg13_hv_pmos w=24u l=2u      ; 60 uA
+xmlsb vload vpc vdda vdda sg13_hv_pmos w=24u l=2u    ; 60 uA
+xmoffpc vpc cal vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmoffpe vpc en vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmoffnc vnc ncal vssa vssa sg13_hv_nmos w=1u l=0.5u
+xmoffne vnc enb vssa vssa sg13_hv_nmos w=1u l=0.5u
+
 * POWER-DOWN CLAMPS
 xmoffdi ndi enb vssa vssa sg13_hv_nmos w=1u l=0.5u
 xmoffpb vpb en vdda vdda sg13_hv_pmos w=2u l=0.5u
