@@ -70,16 +70,37 @@ xtu tdu vtu 0 0 sg13_hv_nmos w=10u l=1u
 vmlu ldu vcmb 0
 xlu ldu vlu vdda vdda sg13_hv_pmos w=10u l=2u
 
+* CAL FALLS AT CODE 16, NO CODE CHANGE, AT 1500 NS
+* Lumped line loads of the five cells, without their switches.
+vcalk calk 0 pwl(0 {vdd} 1500n {vdd} 1500.2n 0)
+xptatk hi itk icmk ibufk icmpk vdda 0 ptat_bias
+xdcmk icmk icmk 0 0 sg13_hv_nmos w=5u l=2u
+xdbufk ibufk ibufk 0 0 sg13_hv_nmos w=5u l=1u
+xdcmpk icmpk icmpk 0 0 sg13_hv_nmos w=5u l=2u
+vdacrailk vdda_k 0 {vdd}
+xdack 0 0 0 0 hi calk hi itk vtk vlk vdda_k 0 tail_dac
+ctk vtk 0 2p
+clk vlk 0 5p
+vmtk tdk td 0
+xtk tdk vtk 0 0 sg13_hv_nmos w=10u l=1u
+vmlk ldk vcmb 0
+xlk ldk vlk vdda vdda sg13_hv_pmos w=10u l=2u
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vmts) i(vmls) i(vdacrail) i(vmtu) i(vmlu)
+save i(vmts) i(vmls) i(vdacrail) i(vmtu) i(vmlu) i(vmtk) i(vmlk) i(vdacrailk)
 tran 0.1n 2400n
 
 * SUPPLY AT CODE 16
 meas tran irail avg i(vdacrail) from=250n to=290n
 let idac = -irail*1e6
 echo "tail_dac_on_ua = $&idac"
+
+* SUPPLY AT CODE 16 AFTER CAL FALLS
+meas tran irailk avg i(vdacrailk) from=1750n to=1790n
+let idacrun = -irailk*1e6
+echo "tail_dac_run_ua = $&idacrun"
 
 * STEP PER CODE
 meas tran t16 find i(vmts) at=295n
@@ -141,5 +162,67 @@ end
 echo "dac_start_ns = $&start"
 
 echo "dac_settle_ns = $&settle"
+
+* CAL FALL
+* The half unit comes back, so the final value sits half an LSB off the one before the edge. The
+* kick is the largest excursion beyond both, in LSB.
+let kick = 0
+let kick_settle = 0
+meas tran kbefore find i(vmtk) at=1495n
+meas tran kfin find i(vmtk) at=1795n
+meas tran kmax max i(vmtk) from=1500.5n to=1795n
+meas tran kmin min i(vmtk) from=1500.5n to=1795n
+let lsb = abs(kfin)*(ratio_t - 1)
+let top = kfin
+let bottom = kbefore
+if kbefore > kfin
+  let top = kbefore
+  let bottom = kfin
+end
+let k = (kmax - top)/lsb
+if (bottom - kmin)/lsb > k
+  let k = (bottom - kmin)/lsb
+end
+echo "cal_fall_kick_tail_lsb = $&k"
+if k > kick
+  let kick = k
+end
+let htail = abs(i(vmtk) - kfin) - 0.25*lsb
+let tcross = 1800n
+meas tran tcross when htail=0 fall=last from=1500.5n to=1795n
+let s = tcross*1e9 - 1500
+echo "cal_fall_settle_tail_ns = $&s"
+if s > kick_settle
+  let kick_settle = s
+end
+meas tran kbefore find i(vmlk) at=1495n
+meas tran kfin find i(vmlk) at=1795n
+meas tran kmax max i(vmlk) from=1500.5n to=1795n
+meas tran kmin min i(vmlk) from=1500.5n to=1795n
+let lsb = abs(kfin)*(ratio_l - 1)
+let top = kfin
+let bottom = kbefore
+if kbefore > kfin
+  let top = kbefore
+  let bottom = kfin
+end
+let k = (kmax - top)/lsb
+if (bottom - kmin)/lsb > k
+  let k = (bottom - kmin)/lsb
+end
+echo "cal_fall_kick_load_lsb = $&k"
+if k > kick
+  let kick = k
+end
+let hload = abs(i(vmlk) - kfin) - 0.25*lsb
+let tcross = 1800n
+meas tran tcross when hload=0 fall=last from=1500.5n to=1795n
+let s = tcross*1e9 - 1500
+echo "cal_fall_settle_load_ns = $&s"
+if s > kick_settle
+  let kick_settle = s
+end
+echo "cal_fall_kick_lsb = $&kick"
+echo "cal_fall_settle_ns = $&kick_settle"
 .endc
 .end

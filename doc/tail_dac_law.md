@@ -34,23 +34,32 @@ Note that I_min follows 1/R_P through the PTAT current, about 40 % more at fast_
 
 ## Matching
 
-The kit gives each HBT instance a 10 % area sigma, so the converter ratio spreads by 10 % sqrt(1/16 + 1/8), or 4.3 %. At 0.061 per code this is 0.71 codes, so 3 sigma is 2.1 codes. Mismatch of the trim sources and of the turnaround mirror comes on top and was not simulated. The eight output units (not sixteen) were chosen to halve the capacitance and raise I_REF, which the settling needed.
+Ten mismatch samples of the dac_law testbench at typical (`signoff sim benches/blocks.toml dac_law --corner typical --samples 10 -j 1 --out build/signoff/law_mm`, schematic, signoff's seeds 1 to 10) give the spread below. The testbench draws the mismatch of its ptat_bias as well, so the figures include the PTAT unit current I_U.
 
-## Settling
+| Quantity | Nominal | Ten samples | Sigma | Sigma in codes |
+|---|---|---|---|---|
+| I_EE at code 0 (uA) | 84.7 | 74.2 to 104.0 | 8.8 (10.1 %) | 1.63 |
+| I_EE at code 14 (uA) | 199.8 | 175.8 to 261.4 | 27.1 (12.7 %) | 2.05 |
+| I_EE at code 31 (uA) | 566.2 | 499.4 to 797.3 | 101.9 (16.1 %) | 2.60 |
+| r | 1.0632 | 1.0613 to 1.0701 | 0.0024 | |
 
-The dac_step testbench moves the code by eight (16 to 24 to 16 to 8 to 16) with cal high into the gates of five cells behind their series switches, and measures the last exit from a quarter LSB of the final current of a tail unit and a load unit. It also enables a second DAC and its ptat_bias from power-down.
+A code here is ln r = 0.0613 of the nominal law. The code that gives the 205 uA needed at typical moves from its nominal 14.4 by -4.1 to +2.1 codes over the ten samples (sigma 2.0 codes), three times the 0.71 codes that the old calculation gave from the converter HBTs alone.
 
-| Corner | vtail, SAR moves | vload, SAR moves | vtail, 0 to 31 | vload, 0 to 31 | Start from en |
-|---|---|---|---|---|---|
-| typical | 33 to 37 ns | 53 to 56 ns | 48 to 54 ns | 71 to 81 ns | 630 ns |
-| slow_cold | 38 to 42 ns | 63 to 66 ns | 52 to 59 ns | 79 to 96 ns | 817 ns |
-| fast_hot | 31 to 36 ns | 52 to 56 ns | 45 to 52 ns | 70 to 79 ns | 502 ns |
+We split the spread in scratch runs of the same sample decks, run with ngspice by hand, with `mm_ok=0` on every device of one block (these are new draws, not the same samples). With only ptat_bias drawing, I_EE spreads by 5.5, 8.0 and 11.2 % at codes 0, 14 and 31, and with only tail_dac drawing by 6.8, 6.0 and 6.1 %. The PTAT share grows with the code because an error in I_U scales the exponent I_U R_X / VT, and so r, as well as the base.
 
-vtail meets the 40 ns of the two reset cycles at typical and misses it by 2 ns at slow_cold. vload does not meet it. The vload driver settles with the time constant of its input pair Gm into the load line, and 20 uA more in its tail gave only 2 ns. The start from en includes the ptat_bias start and the slew of vtail at the 60 uA driver tail into 16 pF. It is longer than the 240 ns between filter on and the first trial in sar_ctrl, so the whole wake-up must be checked.
+The calibration range does not hold the four codes at each end under this spread. Taking the typical spread as it is at the other corners (those were not sampled):
 
-## Current
+| Corner | Nominal code | Code over the ten samples | Codes left below | Codes left above |
+|---|---|---|---|---|
+| typical | 14.4 | 10.3 to 16.5 | 10.3 | 14.5 |
+| fast_hot | 3.9 | -0.2 to 6.0 | none | 25.0 |
+| slow_cold | 27.0 | 22.9 to 29.1 | 22.9 | 1.9 |
 
-At code 16 and typical the DAC draws 266 uA from its rail (dac_step testbench), against 270 uA of the linear DAC at code 9 in its own dac_step run. At code 14 the bias_blocks testbench gives 282 uA including the 20 uA of itail.
+At fast_hot one sample in ten would sit below code 0, and at slow_cold the top margin falls to 1.9 codes. Widening r would cost the 3 % step at the fast corners, so the larger lever is the PTAT cell's own matching (its delta-VBE pair and output mirrors).
+
+## Settling and current
+
+Settling, start-up and the cal boost of the drivers are described in the notes on DAC settling and DAC start-up. In run (cal low) the DAC draws 267.4 uA at code 16 and typical (dac_step testbench, `tail_dac_run_ua`), the same as before the cal boost, and 260.1 uA at code 13 in dac_law including the 20 uA of itail. With cal high it draws 593 uA at code 16.
 
 ## HBT voltages
 
