@@ -31,4 +31,4 @@ Runs: `signoff sim benches/blocks.toml dac_step --corner CORNER -j 1 --out build
 
 Note that cal is high from the start in this testbench. In the whole circuit cal rises 240 ns after en (FILTER_WAIT of sar_ctrl), so the boost helps only from then on. A scratch copy of the start-up section with cal rising 240 ns after en settled in 405 ns at typical and 488 ns at slow_cold, which is within the 520 ns to the first trial but above 400 ns at both corners. The wakeup and stress testbenches, where the slow DAC start had raised vce_max, were not rerun.
 
-The new devices add leakage in power-down. At fast_hot the DAC draws 0.105 uA with en low, against 0.086 uA for the previous netlist (`signoff sim benches/blocks.toml dac_law --corner fast_hot -j 1 --out build/signoff/law_fh`, `tail_dac_off_ua`, the previous figure from the same testbench run by hand). Most of it should be the 80 uA start sink, whose drain sits at VDDA while sns is clamped low.
+The new devices add leakage in power-down. At fast_hot the DAC draws 0.105 uA with en low, against 0.086 uA for the previous netlist (`signoff sim benches/blocks.toml dac_law --corner fast_hot -j 1 --out build/signoff/law_fh`, `tail_dac_off_ua`, the previous figure from the same testbench run by hand). Note that dac_law leaves cal high in its power-down point. A scratch run with sns clamped to VDDA instead of vssa left the figure unchanged, so the extra 19 nA does not come from the start sink and was not traced further.
