@@ -133,9 +133,10 @@ xmbn nbs ndi vssa vssa sg13_hv_nmos w=20u l=2u       ; 80 uA while sns is low
 * CAL BOOST
 * While cal is high, the vtail pair gets 180 uA more tail and the vload pair 120 uA, and the extra
 * current of each side is taken out again before the mirror. The mirrors keep their run currents, so
-* the systematic offset of each follower, and with it the code that the calibration finds, does not
-* move when cal falls. The line is switched at a 10 uA mirror, not at vpb or ndi, so no trim source
-* sees an edge of cal.
+* the systematic offset of each follower, and with it the code that the calibration finds, moves by
+* 0.1 LSB at most when cal falls. The line is switched at a 10 uA mirror, not at vpb or ndi, so no trim
+* source sees an edge of cal. The fall of cal still drops the vtail pair's source node by about 150 mV,
+* which couples into vtref and kicks vtail by some 3.5 LSB for about 30 ns.
 xmcs ncs ndi vssa vssa sg13_hv_nmos w=2.5u l=2u      ; 10 uA
 xmcsw vpc cal ncs vssa sg13_hv_nmos w=2u l=0.5u
 xmcd vpc vpc vdda vdda sg13_hv_pmos w=4u l=2u
