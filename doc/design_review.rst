@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Low-impedance drivers on V_TAIL and V_LOAD.
      - tail_dac full-scale step, settling time recorded beside its testbench.
-     - The exponential DAC settles an eight-code move in 33 to 42 ns on V_TAIL and 53 to 66 ns on V_LOAD against 40 ns (dac_step testbench at the three corners). Open and on the pending list.
+     - With the drivers boosted while cal is high, an eight-code move settles in 24 to 35 ns on V_TAIL and 46 to 59 ns on V_LOAD against 40 ns (dac_step testbench at the three corners, schematic). V_LOAD stays open and on the pending list.
    * - R9
      - fc_calibrated at fast_hot: truncation error and the buffer pole.
      - medium
@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - Exponential trim law: a base plus 5-bit binary trim of PTAT units into an rppd R_X, and an npn13G2 exponential converter, so I_EE = I_min r^code with r about 1.063. The supply dependence of the decision point went with the comparator repair of V2.
      - dac_law block testbench; calibration at fast_hot with VDDA 3.0 V as a row of the project's configuration; trim_step block testbench.
-     - The corner moves 2.91 % for one code at fast_hot (code 7, trim_step on the schematic). Every corner and crossing run keeps at least four codes at each end (codes 6 to 24 on the schematic, 8 to 27 on the extracted cell).
+     - The corner moves 2.91 % for one code at fast_hot (code 7, trim_step on the schematic). Every corner and crossing run keeps at least four codes at each end (codes 6 to 24 on the schematic, 8 to 27 on the extracted cell). Ten mismatch samples of dac_law at typical spread the code needed by 2.0 codes (sigma), from ptat_bias and tail_dac in similar shares, so at the extreme corners the four codes are not kept under mismatch. On the pending list.
    * - V4
      - hd3 and noise held code 9, which no corner calibrates to; cmfb used ideal VCM, tail and load sources.
      - medium
@@ -174,7 +174,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - New line drivers with the exponential DAC. The stress sequence ends with a wake-up from power-down with en already high.
      - dac_step block testbench; row vce_max on the extracted cell.
-     - vtail settles an eight-code move in 33 to 42 ns and vload in 53 to 66 ns. Open, on the pending list (dac_settling). vce_max now misses (1.60 to 1.82 V at 3.6 V, stress on the extracted cell) in the wake-up from standby while the DAC starts, and is on the pending list.
+     - V_TAIL settles an eight-code move within 40 ns and V_LOAD in 46 to 59 ns (dac_settling, pending). The DAC now runs with the bias and starts in 237 to 394 ns. vce_max misses at 3.6 V with 1.60 V at typical and 1.72 V at slow_cold, in G3 as the filter starts, and is met at fast_hot (1.356 V) after the comparator repair. Three attempts are recorded in the note on HBT VCE at the filter start. Unmet, on the pending list.
    * - V10
      - An own LU.b and wide-metal script would repeat signoff's drc, which runs the kit's decks with those rules.
      - low
@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - The load reference copies one load unit at its own VSD through a pMOS cascode held near VCM; the fixed trim is gone.
      - dac_law load ratio 0.89 to 1.09 at seven corners; cmfb rows.
-     - MOS mismatch seeds of the CMFB at the crossing not run.
+     - Ten mismatch samples at the crossing all calibrated (codes 11 to 18) with no runaway, but the CM phase margin was 44.8 degrees without mismatch and 37.9 to 53.8 with it. The CM compensation caps were enlarged (48.1 degrees without mismatch), and the crossing is now a row of signoff/doublet.toml. The mismatch run was not repeated with the larger caps.
    * - T6
      - A mean within 0.5 % and a sigma of 1.5 % cannot both hold reliably over ten samples, and the replica's chord error is not budgeted.
      - medium

@@ -180,4 +180,16 @@ The calibration testbench (whole circuit, logic acting, schematic) was run at fo
 | ff_passives_wcs | 23 | 19.69 MHz | 1.43 us |
 | ss_passives_bcs | 7 | 19.90 MHz | 1.35 us |
 
-Every crossing keeps at least seven codes at each end. These runs came before C_R was raised by 1.7 % to centre the mismatch mean, which moves the codes up by one or two. The estimate from the block figures (codes near 26 and near 4 to 5) was wider than the whole circuit needs. The two supply crossings are rows of signoff/doublet.toml (fc_calibrated_fast_low_supply and fc_calibrated_slow_high_supply), run on the extracted cell in every sign-off. wakeup, stress, hd3 and noise were not run at the crossings.
+Every crossing keeps at least seven codes at each end. These runs came before C_R was raised by 1.7 % to centre the mismatch mean, which moves the codes up by one or two. The estimate from the block figures (codes near 26 and near 4 to 5) was wider than the whole circuit needs. The two supply crossings are rows of signoff/doublet.toml (fc_calibrated_fast_low_supply and fc_calibrated_slow_high_supply), run on the extracted cell in every sign-off. wakeup and stress were run later with the final circuit (below).
+
+## Filter at the code found
+
+hd3 and noise wake the whole circuit with the logic acting and measure at the code that the calibration finds, so they show the calibrated filter at each crossing. They ran on the schematic with the tail DAC's cal boost, the comparator's 65 kohm stack resistors and the enlarged CM caps, before the VDDD monitor was redone (the monitor only moves the wake-up timing), with `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0 -j 1`.
+
+| Figure | Unit | ss_cold_high_supply | ff_hot_low_supply | tt_low_supply | tt_high_supply | ff_passives_wcs | ss_passives_bcs |
+|---|---|---|---|---|---|---|---|
+| code (hd3 and noise) | | 25 | 7 | 16 | 15 | 24 | 8 |
+| hd3_dbc | dBc | -66.0 | -62.4 | -62.5 | -62.1 | -64.3 | -63.0 |
+| vn_out_uv | uV | 75.5 | 105.8 | 89.2 | 85.6 | 75.5 | 103.0 |
+
+Both rows hold at every crossing (hd3 at most -40 dBc, output noise at most 150 uV). The codes found keep at least six codes at each end.

@@ -15,4 +15,15 @@ The CM compensation caps on outp and outn went from 8 x 8 um to 8 x 12.5 um (97 
 | 8 x 8 um | 15 | 44.8 | 28.6 | 64.4 |
 | 8 x 12.5 um | 15 | 48.1 | 23.4 | 64.9 |
 
-Both rows are `signoff sim benches/blocks.toml cmfb --corner ff_cold_high_supply --samples 0`, schematic. The crossing is now a row of signoff/doublet.toml (cmfb_phase_margin_fast_cold_high_supply), judged on the extracted cell in every sign-off. The mismatch spread was not rerun with the larger caps, and with a sigma of about 5 degrees some samples would still fall under 45 degrees there. The specification judges this row without mismatch.
+Both rows are `signoff sim benches/blocks.toml cmfb --corner ff_cold_high_supply --samples 0`, schematic.
+
+## Still open
+
+The crossing is now a row of signoff/doublet.toml (cmfb_phase_margin_fast_cold_high_supply), the fast_hot corner with its passives and HBT corner taken to -40 C and 3.6 V, judged on the extracted cell. There it misses (`signoff sim signoff/doublet.toml cmfb --corner fast_hot --samples 0`, extracted doublet_gm):
+
+| corner | code | pm_deg | ugf_node1_mhz | pm_node2_deg |
+|---|---|---|---|---|
+| fast_hot, 125 C | 8 | 51.2 | 19.2 | 61.7 |
+| fast_hot at -40 C and 3.6 V | 9 | 38.6 | 15.9 | 54.0 |
+
+The crossover there is lower than at ff_cold_high_supply on the schematic, so a second pole has come down, not the crossover up, and larger caps alone will not restore 45 degrees. The low code of this crossing (9, against 15 with typical passives) gives the mirror node of the CMFB its smallest current. The row stays on the pending list with this figure. The same CMFB mirror is behind the filter-start VCE peak (see that note), so both point at a CM loop that does not hang on a slow mirror node. The mismatch spread was not rerun with the larger caps, and with a sigma of about 5 degrees some samples would still fall under 45 degrees there. The specification judges this row without mismatch.
