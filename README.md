@@ -123,5 +123,5 @@ While designing, one block testbench runs at one corner with `make block BENCH=g
 | pd | en | mode |
 |---|---|---|
 | 1 | x | power-down: analog off, VDDD side and controller switched off, clock gated |
-| 0 | 0 | standby: bias and VCM on, filter, replica and comparator off |
+| 0 | 0 | standby: bias, VCM and tail DAC on, filter, replica and comparator off |
 | 0 | 1 | wake-up (bias wait, five trials), then run with the code held |

@@ -39,3 +39,5 @@ Runs: `signoff sim benches/blocks.toml dac_step --corner CORNER -j 1 --out build
 The full-scale columns cover the step at the fall of cal (16 to 0), 0 to 31 and 31 to 0. The run current is taken at code 16 after cal has fallen (`tail_dac_run_ua`) and the cal current at code 16 with cal high (`tail_dac_on_ua`). The cal boost adds about 330 uA at typical during the calibration, on top of the 0.3 mA of the replica and comparator, so the IP draws about 1.8 mA while cal is high. The enabled-current row is taken after calibration and is not affected.
 
 vload still misses 40 ns by 6 to 19 ns. The whole calibration at typical (`signoff sim signoff/doublet.toml calibration --corner typical --samples 0 -j 1 --out build/signoff/cal_tt`, doublet_gm extracted) finds code 16 and 20.175 MHz, the same code and corner as the design before this change, whose vload settled 6 to 7 ns later. An error on vload should move only the common mode of the replica, which its CMFB takes up, and not its Gm. At typical the residual does not move the decision by a whole code. This was not run at the other corners.
+
+Without the cal boost the same testbench (netlist of this note with the CAL BOOST block removed, `signoff sim benches/blocks.toml dac_step --corner CORNER`) starts in 409 ns at fast_hot, 521 ns at typical and 692 ns at slow_cold, so the boost is also what brings the start inside the 520 ns before the first trial at slow_cold. It stays.

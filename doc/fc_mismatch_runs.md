@@ -23,3 +23,13 @@ With mismatch confined to one block at a time, the comparator alone spread the c
 | 3 | Own copy of signoff's extraction with selft=0 on the HBTs, as in the schematic, and a wake-up that runs once more at the default gmin when the power-down operating point stops (see the note on the extracted operating point). No change to the circuit. | extracted: 19.72 to 20.79 MHz, all ten | 20.14 MHz, 0.33 MHz (1.6 %) | none |
 
 Attempt 3 is the `signoff run signoff/doublet.toml` of the project as committed, and the row is met on the extracted cell. The aims of a sigma of at most 1.5 % and a mean within 0.5 % of 20 MHz are missed narrowly (1.6 % and +0.7 %). The schematic gave 1.0 % with the same seed numbers (attempt 2), but the extracted netlist lists its devices in another order and so draws other samples, and we have not separated how much of the difference is the layout and how much the draw. Ten samples give the sigma to about 25 %.
+
+## After the review repairs
+
+The later changes were not aimed at the spread: the tail DAC running with the bias, its start-up path and its cal boost, the comparator's stack resistors at 65 kohm, and the larger CM caps with C1, C2 and C_R trimmed by the same differential capacitance. The clean-clone CI run of that circuit (`signoff run signoff/doublet.toml`, extracted doublet_gm) gave:
+
+| run | corner frequencies of the ten samples | mean, sigma | outside |
+|---|---|---|---|
+| review repairs | 19.87 to 20.98 MHz, all ten (codes 12 to 21) | 20.40 MHz, 0.32 MHz (1.6 %) | none |
+
+The row is met, but sample 5 lies 21 kHz under 21 MHz, and the mean is 2 % above 20 MHz while the nominal typical point calibrates to 20.17 MHz. Four samples of the same run with the cal boost taken out (20.59, 20.44, 20.52 and 19.61 MHz, stopped after four) moved as much in both directions, so the boost is not what raised the mean. The margin to the row's upper end is the first thing to restore in the next pass, by centring C_R on the mismatch mean as in attempt 2.
