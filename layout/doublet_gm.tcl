@@ -416,7 +416,7 @@ foreach xr [list $xrsp $xrsn] xs [list $xsenp $xsenn] {
 
 set ycc 22.0
 foreach xcap {111.0 124.0} net {outp outn} {
-    place $ccomp $xcap [expr {$ycc + 2.25}]   ;# 12.5 um tall, bottom edge where the 8 um cap had it
+    place $ccomp $xcap [expr {$ycc + 2.25}]   ;# centre 2.25 um up, so the 12.5 um cap keeps its bottom edge at the wiring
     set xt [expr {$xcap - 3.0}]
     via via3 $xt $bus($net)
     vwire m4 $xt $bus($net) [expr {$ycc - 9.0}]

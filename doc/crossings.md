@@ -205,3 +205,18 @@ The stress testbench (both supply orders, power-down, standby, wake-ups, run and
 | ss_passives_bcs | 1.313 V | comparator input HBT |
 
 The two misses are the filter-start peak of the sign-off corners (note on HBT VCE at the filter start), and no crossing is worse than slow_cold there (1.719 V).
+
+## Wake-up at the crossings
+
+The wakeup testbench (power-down, then en, calibration and the output settled within 1 %, with 30 mV held at the input) ran on the final circuit with `signoff sim benches/blocks.toml wakeup --corner CORNER --samples 0 -j 1` (schematic).
+
+| crossing | t_wake_us | t_cal_done_us | code | gain_db | i_total_ma |
+|---|---|---|---|---|---|
+| ss_cold_high_supply | 1.652 | 1.626 | 24 | -0.213 | 1.589 |
+| ff_hot_low_supply | 1.359 | 1.326 | 7 | -0.215 | 1.776 |
+| tt_low_supply | 1.475 | 1.446 | 16 | -0.214 | 1.604 |
+| tt_high_supply | 1.396 | 1.366 | 15 | -0.212 | 1.589 |
+| ff_passives_wcs | no figure | | | | |
+| ss_passives_bcs | 1.381 | 1.346 | 8 | -0.241 | 1.829 |
+
+The wake-up and the DC gain hold at every crossing that ran. At ff_passives_wcs ngspice found no power-down operating point (gmin and source stepping failed), so that crossing gave no figure. The command testbenches recover from this with a second wake-up at the default gmin (note on the extracted operating point), but the wakeup deck has no such retry, and the case is on the pending list. The enabled current, which the specification gives at typical only (1.63 mA there), reaches 1.78 mA at ff_hot_low_supply and 1.83 mA at ss_passives_bcs, where the PTAT bias and the calibrated code are both high. That is above the 1.7 mA of the typical limit, which the crossings do not have to meet, and is recorded here for the datasheet.
