@@ -27,3 +27,13 @@ The crossing is now a row of signoff/doublet.toml (cmfb_phase_margin_fast_cold_h
 | fast_hot at -40 C and 3.6 V | 9 | 38.6 | 15.9 | 54.0 |
 
 The crossover there is lower than at ff_cold_high_supply on the schematic, so a second pole has come down, not the crossover up, and larger caps alone will not restore 45 degrees. The low code of this crossing (9, against 15 with typical passives) gives the mirror node of the CMFB its smallest current. The row stays on the pending list with this figure. The same CMFB mirror is behind the filter-start VCE peak (see that note), so both point at a CM loop that does not hang on a slow mirror node. The mismatch spread was not rerun with the larger caps, and with a sigma of about 5 degrees some samples would still fall under 45 degrees there. The specification judges this row without mismatch.
+
+A probe on the schematic at the same crossing (ff, -40 C, 3.6 V, VDDD 1.32 V, with the bcs passives and HBT of fast_hot), with copies of the cells in which only the CM caps changed and C1, C2 and C_R did not, gave with the cmfb testbench:
+
+| CM caps | code | pm_deg | ugf_node1_mhz |
+|---|---|---|---|
+| 8 x 12.5 um (as drawn) | 8 | 40.9 | 19.6 |
+| 8 x 20 um | 8 | 44.6 | 15.6 |
+| 8 x 30 um | 9 | 48.3 | 13.0 |
+
+The extracted cell reads about 2 degrees under the schematic here (38.6 against 40.9), so caps of about 8 x 30 um would just reach 45 degrees on the extracted cell, at the cost of about 100 fF more differential capacitance per cell to take out of C1, C2 and C_R and a slower CM loop. That is a stop-gap, and we did not take it in this pass. The probe was run from a configuration and cell copies under build/, which are not kept.
