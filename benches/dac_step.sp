@@ -168,59 +168,38 @@ echo "dac_settle_ns = $&settle"
 * kick is the largest excursion beyond both, in LSB.
 let kick = 0
 let kick_settle = 0
-meas tran kbefore find i(vmtk) at=1495n
-meas tran kfin find i(vmtk) at=1795n
-meas tran kmax max i(vmtk) from=1500.5n to=1795n
-meas tran kmin min i(vmtk) from=1500.5n to=1795n
-let lsb = abs(kfin)*(ratio_t - 1)
-let top = kfin
-let bottom = kbefore
-if kbefore > kfin
-  let top = kbefore
-  let bottom = kfin
-end
-let k = (kmax - top)/lsb
-if (bottom - kmin)/lsb > k
-  let k = (bottom - kmin)/lsb
-end
-echo "cal_fall_kick_tail_lsb = $&k"
-if k > kick
-  let kick = k
-end
-let htail = abs(i(vmtk) - kfin) - 0.25*lsb
-let tcross = 1800n
-meas tran tcross when htail=0 fall=last from=1500.5n to=1795n
-let s = tcross*1e9 - 1500
-echo "cal_fall_settle_tail_ns = $&s"
-if s > kick_settle
-  let kick_settle = s
-end
-meas tran kbefore find i(vmlk) at=1495n
-meas tran kfin find i(vmlk) at=1795n
-meas tran kmax max i(vmlk) from=1500.5n to=1795n
-meas tran kmin min i(vmlk) from=1500.5n to=1795n
-let lsb = abs(kfin)*(ratio_l - 1)
-let top = kfin
-let bottom = kbefore
-if kbefore > kfin
-  let top = kbefore
-  let bottom = kfin
-end
-let k = (kmax - top)/lsb
-if (bottom - kmin)/lsb > k
-  let k = (bottom - kmin)/lsb
-end
-echo "cal_fall_kick_load_lsb = $&k"
-if k > kick
-  let kick = k
-end
-let hload = abs(i(vmlk) - kfin) - 0.25*lsb
-let tcross = 1800n
-meas tran tcross when hload=0 fall=last from=1500.5n to=1795n
-let s = tcross*1e9 - 1500
-echo "cal_fall_settle_load_ns = $&s"
-if s > kick_settle
-  let kick_settle = s
+let cur_tail = i(vmtk)
+let cur_load = i(vmlk)
+let ratio_tail = ratio_t
+let ratio_load = ratio_l
+foreach w tail load
+  meas tran kbefore find cur_{$w} at=1495n
+  meas tran kfin find cur_{$w} at=1795n
+  meas tran kmax max cur_{$w} from=1500.5n to=1795n
+  meas tran kmin min cur_{$w} from=1500.5n to=1795n
+  let lsb = abs(kfin)*(ratio_{$w} - 1)
+  let top = kfin
+  let bottom = kbefore
+  if kbefore > kfin
+    let top = kbefore
+    let bottom = kfin
+  end
+  let k = (kmax - top)/lsb
+  if (bottom - kmin)/lsb > k
+    let k = (bottom - kmin)/lsb
+  end
+  echo "cal_fall_kick_{$w}_lsb = $&k"
+  if k > kick
+    let kick = k
+  end
+  let band = abs(cur_{$w} - kfin) - 0.25*lsb
+  let tcross = 1800n
+  meas tran tcross when band=0 fall=last from=1500.5n to=1795n
+  let s = tcross*1e9 - 1500
+  echo "cal_fall_settle_{$w}_ns = $&s"
+  if s > kick_settle
+    let kick_settle = s
+  end
 end
 echo "cal_fall_kick_lsb = $&kick"
 echo "cal_fall_settle_ns = $&kick_settle"

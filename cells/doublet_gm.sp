@@ -66,7 +66,7 @@ xmcp outp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
 xmcn outn cd vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CM LOOP COMPENSATION
-xccp outp vssa cap_cmim w=8u l=12.5u ; sets the CM crossover below the mirror pole, with 45 deg at ff and -40 C
+xccp outp vssa cap_cmim w=8u l=12.5u ; sets the CM crossover below the mirror pole
 xccn outn vssa cap_cmim w=8u l=12.5u
 
 * OUTPUT CLAMP
