@@ -26,30 +26,30 @@ xr9 e9 eb vssa rppd w=4u l=30u
 xr10 e10 eb vssa rppd w=4u l=30u
 
 * TAILS
-xmta1 ea tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
-xmta2 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmta3 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmta4 ea tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmtb1 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmtb2 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmtb3 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
-xmtb4 eb tg vssa vssa sg13_hv_nmos w=10u l=1u
+xmta1 ta vtail vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
+xmta2 ta vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmta3 ta vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmta4 ta vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb1 tb vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb2 tb vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb3 tb vtail vssa vssa sg13_hv_nmos w=10u l=1u
+xmtb4 tb vtail vssa vssa sg13_hv_nmos w=10u l=1u
 
 * FED-FORWARD LOADS
-xmlp1 outp lg vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16
-xmlp2 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmlp3 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmlp4 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmlp5 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmlp6 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmlp7 outp lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln1 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln2 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln3 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln4 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln5 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln6 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
-xmln7 outn lg vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp1 dp vload vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16
+xmlp2 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp3 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp4 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp5 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp6 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmlp7 dp vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln1 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln2 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln3 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln4 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln5 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln6 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
+xmln7 dn vload vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CM SENSE
 xrsp senp cmx vssa rppd w=0.5u l=600u ; 2 x 312k, keeps Gm/go near 300
@@ -58,27 +58,30 @@ xcsp senp cmx cap_cmim w=6u l=6u ; bypass for the CM loop
 xcsn senn cmx cap_cmim w=6u l=6u
 
 * CMFB
-xmct ct tg vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
+xmct ct vtail cts vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
 xmcs vdda cmx ct vssa sg13_hv_nmos w=20u l=1u ; wide for CM gain in overload
 xmcr cd vcm ct vssa sg13_hv_nmos w=20u l=1u
 xmcd cd cd vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16 at balance
-xmcp outp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
-xmcn outn cd vdda vdda sg13_hv_pmos w=10u l=2u
+xmcp dp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
+xmcn dn cd vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CM LOOP COMPENSATION
-xccp outp vssa cap_cmim w=8u l=12.5u ; sets the CM crossover below the mirror pole
-xccn outn vssa cap_cmim w=8u l=12.5u
+xccp outp vssa cap_cmim w=8u l=30u ; sets the CM crossover below the mirror pole, which falls with the code
+xccn outn vssa cap_cmim w=8u l=30u
 
 * OUTPUT CLAMP
 xqcp outp outp outn vssa npn13G2 Nx=1 selft=0 ; one VBE of differential swing
 xqcn outn outn outp vssa npn13G2 Nx=1 selft=0
 
 * ENABLE SWITCHES
-xmst tg en vtail vssa sg13_hv_nmos w=2u l=0.5u ; gate line only, no DC current
-xmpt tg enb vssa vssa sg13_hv_nmos w=1u l=0.5u
-xmsl lg enb vload vdda sg13_hv_pmos w=2u l=0.5u
-xmpl lg en vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmpc cd en vdda vdda sg13_hv_pmos w=1u l=0.5u
+* Tails and loads are switched in their drains and their gates stay on vtail and vload. Switched
+* gates dumped their charge on both lines at every start, the loads lagged the tails, and the
+* integrating nodes fell and overshot until G3 saw 1.6 V.
+xmsa ea en ta vssa sg13_hv_nmos w=10u l=1u ; tail unit, about 40 mV at I_EE/2
+xmsb eb en tb vssa sg13_hv_nmos w=10u l=1u
+xmsc cts en vssa vssa sg13_hv_nmos w=10u l=1u
+xmsp outp enb dp vdda sg13_hv_pmos w=10u l=0.5u ; about 0.1 V at I_EE/2, the loads keep 1 V of VSD
+xmsn outn enb dn vdda sg13_hv_pmos w=10u l=0.5u
 xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrating node
 xmopp outp en vcm vdda sg13_hv_pmos w=1u l=0.5u
 xmonn outn enb vcm vssa sg13_hv_nmos w=1u l=0.5u

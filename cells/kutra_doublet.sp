@@ -45,7 +45,11 @@ xcm ben icm vcm vdda vssa cm_ref
 xdac b0 b1 b2 b3 b4 cen ben itail vtail vload vdda vssa tail_dac
 
 * SIGNAL PATH
-xfilter inp inn n2p n2n vcm vtail vload fen fenn vdda vssa biquad
+* The loads' drain switches get a slow falling enb, so they close after the tails' switches and
+* their drain charge spreads over about 20 ns. Turn-off stays fast.
+xpfs fennslow fen vdda vdda sg13_hv_pmos w=1u l=0.5u
+xnfs fennslow fen vssa vssa sg13_hv_nmos w=0.3u l=6u
+xfilter inp inn n2p n2n vcm vtail vload fen fennslow vdda vssa biquad
 xbuffer n2p n2n outp outn fen ibuf vdda vssa out_buffer
 
 * CALIBRATION

@@ -1,9 +1,10 @@
 .subckt out_buffer inp inn outp outn en ibuf vdda vssa
 
 * ENABLE INVERTER
-xmpinv enb en vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmninv enb en vssa vssa sg13_hv_nmos w=0.5u l=0.5u
-xmpdel endel enb vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmpinv enb en vdda vdda sg13_hv_pmos w=4u l=0.5u     ; high threshold, so turn-off starts early on en
+xmninv enb en vssa vssa sg13_hv_nmos w=0.3u l=2u
+xmpdel endel enb vdda vdda sg13_hv_pmos w=0.3u l=10u ; weak, the input switches close over about 100 ns
+xcdel endel vssa cap_cmim w=7u l=7u
 xmndel endel enb vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 
 * IBUF INPUT
@@ -40,14 +41,16 @@ xqp2 ncol bp outp vssa npn13G2 Nx=1 selft=0
 xqn1 ncol bn outn vssa npn13G2 Nx=1 selft=0
 xqn2 ncol bn outn vssa npn13G2 Nx=1 selft=0
 
-* COLLECTOR NODE, INPUT COMMON MODE + 0.3 V
+* COLLECTOR NODE, INPUT COMMON MODE + 0.2 V
+* The lift leaves room for the collector node to jump by about 0.25 V when the filter turns off and
+* the inputs fall faster than the 4 pF outputs can follow.
 xravp outp ecm vssa rppd w=1u l=77u    ; 20 kohm averaging pair
 xravn outn ecm vssa rppd w=1u l=77u
 xmst npst ndb vssa vssa sg13_hv_nmos w=5u l=4u    ; about 5 uA for the stack
 xmpst npst npst vdda vdda sg13_hv_pmos w=10u l=2u
 xmps ng npst vdda vdda sg13_hv_pmos w=10u l=2u
 xmng ng ng na vssa sg13_hv_nmos w=2u l=0.5u        ; 5 uA, 1/48 of the follower below
-xrsh na nq vssa rppd w=1u l=240u                   ; about 0.3 V lift at 5 uA
+xrsh na nq vssa rppd w=1u l=160u                   ; about 0.2 V lift at 5 uA
 xqr nq nq ecm vssa npn13G2 Nx=1 selft=0                    ; restores the follower VBE, within VT ln 24
 xmfol vdda ng ncol vssa sg13_hv_nmos w=96u l=0.5u ng=8
 

@@ -97,18 +97,17 @@ proc extblock {cell} {
 
 set nunit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 1 nf 1]
 set punit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 2 nf 1]
-set nsw2 [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 0.5 nf 1 topc 1 botc 0]
 set nsw1 [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
-set psw2 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 0.5 nf 1 topc 0 botc 1]
 set psw1 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 0.5 nf 1 topc 0 botc 1]
+set pdrain [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 1]
 set remit [magic::gencell_makecell sg13g2::rppd w 4 l 30 bar 0]
 set rsense [magic::gencell_makecell sg13g2::rppd w 0.5 l 30 nx 20 bar 0]
 set csense [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
-set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 12.5]
+set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 30]
 extblock $remit
 extblock $rsense
 units microns
-foreach cell [list $nsw2 $nsw1 $psw2 $psw1] {
+foreach cell [list $nsw1 $psw1] {
     foreach p {D S G} { set pins($cell,$p) [pin $cell $p] }
 }
 
@@ -141,7 +140,7 @@ set busx1 [expr {$xh0 - 3.5}]
 set busx2 129.0
 
 # Riser channel on Metal4
-set risers {ea eb vdda cd vssa tg vcm outp outn en enb}
+set risers {ea eb vdda cd vssa vcm outp outn en enb}
 set i 0
 foreach net $risers { set rx($net) [expr {60.0 + $i}]; incr i }
 
@@ -231,15 +230,17 @@ foreach net {outn outp inp inn vssa ea eb} {
 # TAIL ROW
 
 # unit: cell-relative drain and source strips at -0.69 and +0.69, gates at +-5.22
-# S R R S | A B B A C A B B A, where S and R are the CMFB pair (xmcs, xmcr) and
-# C is its tail xmct. Tails A and B have their centroid at C, and S and R share
-# one of their own.
-array set ntrack {ea 3.6 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9}
+# S R R S | A B B A C A B B A | W W W, where S and R are the CMFB pair (xmcs, xmcr),
+# C is its tail xmct and W are the enable switches in the drains of A and B and
+# the source of C. Tails A and B have their centroid at C, and S and R share one
+# of their own. Every tail gate sits on vtail for good.
+array set ntrack {ta 3.6 ea 3.6 tb 2.7 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9 cts -1.8}
 set tails {
     {vdda ct cmx top} {cd ct vcm bottom} {cd ct vcm bottom} {vdda ct cmx top}
-    {ea vssa tg top} {eb vssa tg top} {eb vssa tg top} {ea vssa tg top}
-    {ct vssa tg top}
-    {ea vssa tg top} {eb vssa tg top} {eb vssa tg top} {ea vssa tg top}
+    {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
+    {ct cts vtail top}
+    {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
+    {ta ea en top} {tb eb en top} {cts vssa en top}
 }
 set k 0
 foreach unit $tails {
@@ -252,14 +253,21 @@ foreach unit $tails {
     via via2 $x $yg
     incr k
 }
-set xnl [expr {$xn0 + $npitch * 12}]
-hwire m3 [expr {$yn + $ntrack(ct)}] [expr {$xn0 - 0.69}] [expr {$xn0 + $npitch * 8 - 0.69}]
-foreach net {ea eb vdda cd} {
+proc xtail {k} { return [expr {$::xn0 + $::npitch * $k}] }
+hwire m3 [expr {$yn + $ntrack(ct)}] [expr {$xn0 - 0.69}] [expr {[xtail 8] - 0.69}]
+foreach net {vdda cd} {
     hwire m3 [expr {$yn + $ntrack($net)}] [expr {$xn0 - 0.69}] $rx($net)
 }
+# the drain tracks are cut at their switch, tail side to the left
+hwire m3 [expr {$yn + $ntrack(ta)}] [expr {$xn0 - 0.69}] [expr {[xtail 13] - 0.69}]
+hwire m3 [expr {$yn + $ntrack(ea)}] [expr {[xtail 13] + 0.69}] $rx(ea)
+hwire m3 [expr {$yn + $ntrack(tb)}] [expr {$xn0 - 0.69}] [expr {[xtail 14] - 0.69}]
+hwire m3 [expr {$yn + $ntrack(eb)}] [expr {[xtail 14] + 0.69}] $rx(eb)
+hwire m3 [expr {$yn + $ntrack(cts)}] [expr {[xtail 8] + 0.69}] [expr {[xtail 15] - 0.69}]
 set ytg [expr {$yn + 5.22}]
 set yvcm [expr {$yn - 5.22}]
-hwire m3 $ytg [expr {$xn0 + $npitch * 4}] $rx(tg)
+hwire m3 $ytg [xtail 4] [xtail 12]
+hwire m3 $ytg [xtail 13] $rx(en)
 hwire m3 $yvcm [expr {$xn0 + $npitch}] [expr {$xsw + 6.0}]
 
 # substrate ties under the row
@@ -271,28 +279,26 @@ rect psc -1.8 [expr {$ytap - 0.15}] [expr {$xsw + 6.8}] [expr {$ytap + 0.15}]
 
 # gate pads on top at ygs, drain and source strips run down to their tracks
 set ygs [expr {$yn + 3.0}]
-array set swn {en 3.9 enb 4.8 vssa 0.9 tg 0.0 outp -1.8 outn -2.7 vtail -3.6 vcm -5.22}
-set nswitches [list \
-    [list $nsw2 tg en vtail] [list $nsw1 tg enb vssa] \
-    [list $nsw1 outp enb vcm] [list $nsw1 outn enb vcm]]
+array set swn {enb 4.8 vssa 0.9 outp -1.8 outn -2.7 vcm -5.22}
+set nswitches [list [list $nsw1 outp enb vcm] [list $nsw1 outn enb vcm]]
 switches $nswitches $xsw 1.72 $ygs 0.15 $yn swn
-set xswr [expr {$xsw + 1.72 * 3 + 0.8}]
+set xswr [expr {$xsw + 1.72 + 0.8}]
 hwire m3 [expr {$yn + $swn(vssa)}] [expr {$xn0 + 0.69}] $xswr
-foreach net {tg outp outn en enb} {
+foreach net {outp outn enb} {
     hwire m3 [expr {$yn + $swn($net)}] $rx($net) $xswr
 }
-hwire m3 [expr {$yn + $swn(vtail)}] $xsw [expr {$xsw + 0.6}]
 
 # LOAD ROW
 
-# P N P N N P N P D N P P N N P P N, where P drives outp, N outn and D is xmcd.
+# P N P N N P N P D N P P N N P P N, where P drives dp, N dn and D is xmcd.
 # The P and N beside D are xmcp and xmcn. Both sets of eight have their centroid
 # at D, and the seven fed-forward units of each side sit 1/7 of a pitch off it.
-array set ptrack {outp 3.6 outn 2.7 vdda 0.9}
+# Every load gate sits on vload for good, and two drain switches follow the row.
+array set ptrack {dp 3.6 outp 3.6 dn 2.7 outn 2.7 vdda 0.9}
 set loads {
-    {outp lg} {outn lg} {outp lg} {outn lg} {outn lg} {outp lg} {outn lg} {outp cd}
+    {dp vload} {dn vload} {dp vload} {dn vload} {dn vload} {dp vload} {dn vload} {dp cd}
     {cd cd}
-    {outn cd} {outp lg} {outp lg} {outn lg} {outn lg} {outp lg} {outp lg} {outn lg}
+    {dn cd} {dp vload} {dp vload} {dn vload} {dn vload} {dp vload} {dp vload} {dn vload}
 }
 set k 0
 foreach unit $loads {
@@ -300,7 +306,7 @@ foreach unit $loads {
     set x [expr {$xp0 + $ppitch * $k}]
     place $punit $x $yp
     via via2 [expr {$x + 1.19}] [expr {$yp + $ptrack(vdda)}]
-    if {$gnet eq "lg"} {
+    if {$gnet eq "vload"} {
         via via2 $x [expr {$yp + 5.22}]
     } else {
         via via2 $x [expr {$yp - 5.22}]
@@ -314,25 +320,39 @@ foreach unit $loads {
     incr k
 }
 set xpl [expr {$xp0 - 1.19}]
+set xpd1 [expr {$xp0 + $ppitch * 16 + 2.6}]
+set xpd2 [expr {$xpd1 + 2.2}]
+foreach x [list $xpd1 $xpd2] net {dp dn} {
+    place $pdrain $x $yp
+    via via2 [expr {$x + 0.44}] [expr {$yp + $ptrack($net)}]
+    via via2 [expr {$x - 0.44}] [expr {$yp + $ptrack($net)}]
+    via via2 $x [expr {$yp + 5.22}]
+    # the gate pads of this cell are under the Metal2 minimum area
+    foreach dir {-1 1} {
+        rect m2 [expr {$x - 0.12}] [expr {$yp + $dir * 5.07}] [expr {$x + 0.12}] [expr {$yp + $dir * 5.72}]
+    }
+}
 
 # ENABLE SWITCHES, PMOS
 
 # gate pads below at ygp, drain and source strips run up to their tracks
 set ygp [expr {$yp - 3.0}]
-array set swp {en -3.9 enb -4.8 vdda 0.9 cd 1.8 outn 2.7 outp 3.6 vcm 4.5 lg 5.22 vload 6.1}
-set pswitches [list \
-    [list $psw2 lg enb vload] [list $psw1 lg en vdda] [list $psw1 cd en vdda] \
-    [list $psw1 outp en vcm] [list $psw1 outn en vcm]]
+array set swp {en -3.9 enb -4.8 vdda 0.9 outn 2.7 outp 3.6 vcm 4.5}
+set pswitches [list [list $psw1 outp en vcm] [list $psw1 outn en vcm]]
 switches $pswitches $xsw 2.0 $ygp -0.15 $yp swp
-set xpsr [expr {$xsw + 2.0 * 4 + 0.8}]
-foreach net {vdda outn outp lg} {
-    hwire m3 [expr {$yp + $swp($net)}] $xpl $xpsr
-}
+set xpsr [expr {$xsw + 2.0 + 0.8}]
+hwire m3 [expr {$yp + $swp(vdda)}] $xpl $xpsr
+hwire m3 [expr {$yp + $ptrack(dp)}] $xpl [expr {$xpd1 - 0.44}]
+hwire m3 [expr {$yp + $ptrack(outp)}] [expr {$xpd1 + 0.44}] $xpsr
+hwire m3 [expr {$yp + $ptrack(dn)}] $xpl [expr {$xpd2 - 0.44}]
+hwire m3 [expr {$yp + $ptrack(outn)}] [expr {$xpd2 + 0.44}] $xpsr
+set yvl [expr {$yp + 5.22}]
+hwire m3 $yvl $xpl [expr {$xp0 + $ppitch * 16 + 0.5}]
+hwire m3 $yvl $xpd1 $rx(enb)
 hwire m3 [expr {$yp - 5.22}] $xp0 $rx(cd)
-foreach net {cd vcm en enb} {
+foreach net {vcm en enb} {
     hwire m3 [expr {$yp + $swp($net)}] $rx($net) $xpsr
 }
-hwire m3 [expr {$yp + $swp(vload)}] $xsw [expr {$xsw + 0.6}]
 
 # one n-well over loads and switches, tied along the top
 set ytapn [expr {$yp + 7.5}]
@@ -346,14 +366,13 @@ array set reach [list \
     ea [list [expr {$yn + $ntrack(ea)}] $bus(ea)] \
     eb [list [expr {$yn + $ntrack(eb)}] $bus(eb)] \
     vdda [list [expr {$yn + $ntrack(vdda)}] [expr {$yp + $swp(vdda)}] $ytapn] \
-    cd [list [expr {$yn + $ntrack(cd)}] [expr {$yp - 5.22}] [expr {$yp + $swp(cd)}]] \
+    cd [list [expr {$yn + $ntrack(cd)}] [expr {$yp - 5.22}]] \
     vssa [list [expr {$yn + $ntrack(vssa)}] $bus(vssa)] \
-    tg [list $ytg [expr {$yn + $swn(tg)}]] \
     vcm [list $yvcm [expr {$yp + $swp(vcm)}]] \
     outp [list [expr {$yn + $swn(outp)}] $bus(outp) [expr {$yp + $swp(outp)}]] \
     outn [list [expr {$yn + $swn(outn)}] $bus(outn) [expr {$yp + $swp(outn)}]] \
-    en [list [expr {$yn + $swn(en)}] [expr {$yp + $swp(en)}]] \
-    enb [list [expr {$yn + $swn(enb)}] [expr {$yp + $swp(enb)}]]]
+    en [list $ytg [expr {$yp + $swp(en)}]] \
+    enb [list [expr {$yn + $swn(enb)}] [expr {$yp + $swp(enb)}] $yvl]]
 foreach net $risers {
     set ys $reach($net)
     vwire m4 $rx($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
@@ -416,7 +435,7 @@ foreach xr [list $xrsp $xrsn] xs [list $xsenp $xsenn] {
 
 set ycc 22.0
 foreach xcap {111.0 124.0} net {outp outn} {
-    place $ccomp $xcap [expr {$ycc + 2.25}]   ;# centre 2.25 um up, so the 12.5 um cap keeps its bottom edge at the wiring
+    place $ccomp $xcap [expr {$ycc + 11.0}]   ;# centre 11 um up, so the 30 um cap keeps its bottom edge at the wiring
     set xt [expr {$xcap - 3.0}]
     via via3 $xt $bus($net)
     vwire m4 $xt $bus($net) [expr {$ycc - 9.0}]
@@ -448,9 +467,9 @@ portlabel outn m3 [expr {$busx1 + 0.5}] $bus(outn) $n; incr n
 portlabel senp m2 $xsenp [expr {$ytg + 1.0}] $n; incr n
 portlabel senn m2 $xsenn [expr {$ytg + 1.0}] $n; incr n
 portlabel vcm m3 [expr {$xsw + 5.0}] $yvcm $n; incr n
-portlabel vtail m3 [expr {$xsw + 0.3}] [expr {$yn + $swn(vtail)}] $n; incr n
-portlabel vload m3 [expr {$xsw + 0.3}] [expr {$yp + $swp(vload)}] $n; incr n
-portlabel en m3 [expr {$xswr}] [expr {$yn + $swn(en)}] $n; incr n
+portlabel vtail m3 [xtail 12] $ytg $n; incr n
+portlabel vload m3 $xpl $yvl $n; incr n
+portlabel en m3 [expr {$rx(en) - 1.0}] $ytg $n; incr n
 portlabel enb m3 [expr {$xswr}] [expr {$yn + $swn(enb)}] $n; incr n
 portlabel vdda m3 [expr {$xpl}] [expr {$yp + $swp(vdda)}] $n; incr n
 portlabel vssa m3 [expr {$busx1 + 0.5}] $bus(vssa) $n; incr n

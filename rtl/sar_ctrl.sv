@@ -2,7 +2,7 @@
 module sar_ctrl #(
     parameter logic [4:0] NOMINAL_CODE = 5'd14, // tail DAC code of I_EE0 at typical
     parameter int BIAS_WAIT = 24,               // cycles from en to the first trial
-    parameter int FILTER_WAIT = 12              // cycles from en to filter and replica on
+    parameter int FILTER_WAIT = 20              // cycles from en to filter and replica on
 ) (
     input  logic       clk,
     input  logic       pd,        // power-down, asynchronous

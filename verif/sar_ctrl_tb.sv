@@ -71,8 +71,8 @@ module sar_ctrl_tb;
       if (cal_en && replica_on < 0) replica_on = cycles;
       if (rst && first_reset < 0) first_reset = cycles;
     end
-    check(filter_on >= 12 && replica_on >= 12,
-          $sformatf("%s: filter on after %0d cycles and replica after %0d, at least 12 for VCM", name, filter_on, replica_on));
+    check(filter_on >= 20 && replica_on >= 20,
+          $sformatf("%s: filter on after %0d cycles and replica after %0d, at least 20 for the DAC lines", name, filter_on, replica_on));
     check(filter_on > 0 && filter_on < first_reset && replica_on > 0 && replica_on < first_reset,
           $sformatf("%s: filter and replica on before the first trial", name));
     check(cal_done, {name, ": cal_done within the cycle budget"});

@@ -6,13 +6,13 @@ The cell is drawn by `layout/doublet_gm.tcl`, a Magic script that places the kit
 
 ## Floorplan
 
-We placed the fourteen HBT columns in the middle, each HBT with its 4 um by 30 um emitter resistor directly above it. The tail row sits below the array and the load row, in one n-well, above it. The enable switches of each row sit at its right-hand end, behind a channel of Metal4 risers that carries the nets shared between rows. The CM sense resistors and their bypass capacitors are on the left, and the two compensation capacitors on the right.
+We placed the fourteen HBT columns in the middle, each HBT with its 4 um by 30 um emitter resistor directly above it. The tail row sits below the array and the load row, in one n-well, above it. The drain switches of the tails and loads end their rows, and the output hold switches sit at the right-hand end, behind a channel of Metal4 risers that carries the nets shared between rows. Each drain track is cut at its switch, so the switch joins the two halves. The CM sense resistors and their bypass capacitors are on the left, and the two compensation capacitors on the right.
 
 | group | placement | matching |
 |---|---|---|
 | HBTs and emitter resistors | qcp, dummy, Ap Bn Ap Bn An Bp Bn Ap Bn Ap, dummy, qcn at 7.4 um | Ap and Bn centred exactly, An and Bp half a pitch either side |
-| tails | S R R S, A B B A C A B B A at 2.22 um | A, B and C share one centroid, the CMFB pair its own |
-| loads | P N P N N P N P D N P P N N P P N at 3.0 um | the eight units of each side centred on the diode xmcd |
+| tails | S R R S, A B B A C A B B A, W W W at 2.22 um | A, B and C share one centroid, the CMFB pair its own, W are the drain switches of A and B and the source switch of C |
+| loads | P N P N N P N P D N P P N N P P N at 3.0 um, then the two drain switches | the eight units of each side centred on the diode xmcd |
 
 Ap is pair A on inp, An pair A on inn, Bp pair B on inp and Bn pair B on inn. Two single units cannot both sit on the centre of the array. With An and Bp placed symmetrically about it, a linear gradient gives both pairs the same input offset of half a pitch of gradient. The doublet is then shifted as a whole and keeps its third-order cancellation.
 
