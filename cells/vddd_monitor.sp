@@ -22,7 +22,7 @@ xnbs nbs vddd vssa vssa sg13_hv_nmos w=1u l=0.45u
 * COMPARATOR
 * The input pair's wells are on vdda to keep their capacitance off tail, which must charge within nanoseconds.
 xpt tail pbias vdda vdda sg13_hv_pmos w=1u l=2u
-xpa det vref tail vdda sg13_hv_pmos w=2u l=1u
+xpa det vref tail vdda sg13_hv_pmos w=2u l=1u           ; area for offset, 8 mV sigma of the trip with the divider
 xpb mir vddd tail vdda sg13_hv_pmos w=2u l=1u
 xnm mir mir vssa vssa sg13_hv_nmos w=0.5u l=2u
 xnd det mir vssa vssa sg13_hv_nmos w=0.5u l=2u
