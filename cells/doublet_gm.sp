@@ -59,8 +59,8 @@ xcsn senn cmx cap_cmim w=6u l=6u
 
 * CMFB
 xmct ct vtail cts vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
-xmcs vdda cmx ct vssa sg13_hv_nmos w=20u l=1u ; wide for CM gain in overload
-xmcr cd vcm ct vssa sg13_hv_nmos w=20u l=1u
+xmcs vdda cmx ct vssa sg13_hv_nmos w=10u l=1u ; tail unit, narrow for CM loop margin at ff and -40 C
+xmcr cd vcm ct vssa sg13_hv_nmos w=10u l=1u
 xmcd cd cd vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16 at balance
 xmcp dp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
 xmcn dn cd vdda vdda sg13_hv_pmos w=10u l=2u

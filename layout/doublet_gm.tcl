@@ -230,13 +230,13 @@ foreach net {outn outp inp inn vssa ea eb} {
 # TAIL ROW
 
 # unit: cell-relative drain and source strips at -0.69 and +0.69, gates at +-5.22
-# S R R S | A B B A C A B B A | W W W, where S and R are the CMFB pair (xmcs, xmcr),
-# C is its tail xmct and W are the enable switches in the drains of A and B and
-# the source of C. Tails A and B have their centroid at C, and S and R share one
-# of their own. Every tail gate sits on vtail for good.
+# D S R D | A B B A C A B B A | W W W, where S and R are the CMFB pair (xmcs, xmcr),
+# D are dummies with every terminal on vssa, C is the pair's tail xmct and W are
+# the enable switches in the drains of A and B and the source of C. Tails A and B
+# have their centroid at C. Every tail gate sits on vtail for good.
 array set ntrack {ta 3.6 ea 3.6 tb 2.7 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9 cts -1.8}
 set tails {
-    {vdda ct cmx top} {cd ct vcm bottom} {cd ct vcm bottom} {vdda ct cmx top}
+    {vssa vssa vssa dummy} {vdda ct cmx top} {cd ct vcm bottom} {vssa vssa vssa dummy}
     {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
     {ct cts vtail top}
     {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
@@ -249,8 +249,12 @@ foreach unit $tails {
     place $nunit $x $yn
     via via2 [expr {$x - 0.69}] [expr {$yn + $ntrack($dnet)}]
     via via2 [expr {$x + 0.69}] [expr {$yn + $ntrack($snet)}]
-    set yg [expr {$side eq "top" ? $yn + 5.22 : $yn - 5.22}]
-    via via2 $x $yg
+    if {$side eq "dummy"} {
+        # gate pad joined to the source strip on Metal2
+        rect m2 $x [expr {$yn - 5.365}] [expr {$x + 0.79}] [expr {$yn - 4.8}]
+    } else {
+        via via2 $x [expr {$side eq "top" ? $yn + 5.22 : $yn - 5.22}]
+    }
     incr k
 }
 proc xtail {k} { return [expr {$::xn0 + $::npitch * $k}] }
@@ -283,7 +287,7 @@ array set swn {enb 4.8 vssa 0.9 outp -1.8 outn -2.7 vcm -5.22}
 set nswitches [list [list $nsw1 outp enb vcm] [list $nsw1 outn enb vcm]]
 switches $nswitches $xsw 1.72 $ygs 0.15 $yn swn
 set xswr [expr {$xsw + 1.72 + 0.8}]
-hwire m3 [expr {$yn + $swn(vssa)}] [expr {$xn0 + 0.69}] $xswr
+hwire m3 [expr {$yn + $swn(vssa)}] [expr {$xn0 - 0.69}] $xswr
 foreach net {outp outn enb} {
     hwire m3 [expr {$yn + $swn($net)}] $rx($net) $xswr
 }
@@ -407,7 +411,7 @@ foreach x [list $xcmxp $xcmxn] {
     rect m2 [expr {$x - 0.25}] [expr {$ytg - 0.25}] [expr {$x + 0.25}] [expr {$ytg + 0.25}]
     via via2 $x $ytg
 }
-hwire m3 $ytg [expr {$xrsp + 3.3}] [expr {$xn0 + $npitch * 3}]
+hwire m3 $ytg [expr {$xrsp + 3.3}] [expr {$xn0 + $npitch}]
 # guard rings to the substrate tie strip
 rect m1 [expr {$xrsp + 10.1}] [expr {$yrs - 1.0}] [expr {$xrsn - 10.1}] [expr {$yrs + 1.0}]
 rect m1 [expr {$xrsn + 10.1}] [expr {$ytap - 0.25}] -1.5 [expr {$ytap + 0.25}]

@@ -11,12 +11,12 @@ We placed the fourteen HBT columns in the middle, each HBT with its 4 um by 30 u
 | group | placement | matching |
 |---|---|---|
 | HBTs and emitter resistors | qcp, dummy, Ap Bn Ap Bn An Bp Bn Ap Bn Ap, dummy, qcn at 7.4 um | Ap and Bn centred exactly, An and Bp half a pitch either side |
-| tails | S R R S, A B B A C A B B A, W W W at 2.22 um | A, B and C share one centroid, the CMFB pair its own, W are the drain switches of A and B and the source switch of C |
+| tails | D S R D, A B B A C A B B A, W W W at 2.22 um | A, B and C share one centroid, the CMFB pair S and R sit side by side between dummies, W are the drain switches of A and B and the source switch of C |
 | loads | P N P N N P N P D N P P N N P P N at 3.0 um, then the two drain switches | the eight units of each side centred on the diode xmcd |
 
 Ap is pair A on inp, An pair A on inn, Bp pair B on inp and Bn pair B on inn. Two single units cannot both sit on the centre of the array. With An and Bp placed symmetrically about it, a linear gradient gives both pairs the same input offset of half a pitch of gradient. The doublet is then shifted as a whole and keeps its third-order cancellation.
 
-The two dummy HBTs and their resistors have every terminal on vssa. LVS drops them as shorted devices, so the schematic needs no dummy. Every N+ area lies within 20 um of a tied substrate contact through the guard rings of the emitter resistors and a tie strip under the tail row.
+The two dummy HBTs with their resistors and the two dummy nMOS beside the CMFB pair have every terminal on vssa. LVS drops them as shorted devices, so the schematic needs no dummy. Every N+ area lies within 20 um of a tied substrate contact through the guard rings of the emitter resistors and a tie strip under the tail row.
 
 ## Kit workarounds
 
