@@ -5,7 +5,7 @@ xmpinv enb en vdda vdda sg13_hv_pmos w=4u l=0.5u     ; high threshold, so turn-o
 xmninv enb en vssa vssa sg13_hv_nmos w=0.3u l=2u
 xmpdel endel enb vdda vdda sg13_hv_pmos w=0.3u l=10u ; weak, the input switches close over about 100 ns
 xcdel endel vssa cap_cmim w=7u l=7u
-xmndel endel enb vssa vssa sg13_hv_nmos w=0.5u l=0.5u
+xmndel endel enb vssa vssa sg13_hv_nmos w=2u l=0.5u       ; strong, so the bases are still cut right after ncol starts to fall
 
 * IBUF INPUT
 * The series switch lets the ptat_bias output float up while the buffer is off, so no current flows.
