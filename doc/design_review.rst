@@ -148,9 +148,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - V5
      - ss, 3.6 V, 1.08 V, -40 C: the 1.8 us calibration window ended in the fifth trial; supply_ok rose 0.45 us after pd.
      - medium
-     - Every wake-up in a command testbench runs to 2.3 us after the pd edge and stops at cal_done. The monitor's sense transistor went from l = 6 um to 5 um, as far as its 0.7 V hold at ff, 125 C allows.
-     - shifters block testbench (release 344 ns at ss, -40 C, 3.6 V, was 445 ns); calibration at the crossings.
-     - Window covered. The release is shortened by 23 % only, see the monitor release note.
+     - Every wake-up in a command testbench runs to 2.3 us after the pd edge and stops at cal_done. The monitor's trip is a pMOS comparator against a rhigh divider of VDDA that vddd switches on, so it no longer follows the MOS threshold.
+     - shifters block testbench at every corner; supply_off and wakeup; calibration at the crossings.
+     - Window covered. The monitor now trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns at every corner of the shifters testbench (17.4 ns at ss, -40 C, 3.6 V), see the monitor release note.
    * - V6
      - cm_ref follower VCE 0.047 V at slow_cold.
      - medium

@@ -117,6 +117,18 @@ vth_error_mv is the one figure of comparator_mismatch.
 | safe_out_max_v | V | 0.440 | 0.134 | 0.323 | 0.327 | 0.335 | 0.260 |
 | i_static_ua | uA | 0.287 | 0.401 | 0.188 | 0.245 | 0.211 | 0.225 |
 
+The table above is the monitor with the nMOS sense transistor. The monitor was then redone with a trip referenced to a switched rhigh divider of VDDA (VDDD monitor release after power-down). Its shifters runs, `signoff sim benches/blocks.toml shifters --corner CORNER -j 1`, schematic, passed at every corner of benches/blocks.toml with no failure:
+
+| Corner | t_release_ns | vddd_trip_v | i_monitor_ua |
+|---|---|---|---|
+| ss_cold_high_supply | 17.4 | 0.933 | 2.50 |
+| ff_hot_low_supply | 22.9 | 0.784 | 4.75 |
+| tt_low_supply | 20.7 | 0.783 | 2.85 |
+| tt_high_supply | 14.8 | 0.935 | 3.56 |
+| ff_passives_wcs | 13.9 | 0.780 | 2.04 |
+| ss_passives_bcs | 22.1 | 0.938 | 5.74 |
+| ff_cold_high_supply | 11.0 | 0.933 | 3.14 |
+
 The earlier runs with the sense transistor at l = 4 um:
 
 | Figure | Unit | ss_cold_high_supply | ff_hot_low_supply | tt_low_supply | tt_high_supply | ff_passives_wcs | ss_passives_bcs |
@@ -165,7 +177,7 @@ Some margins are small, though no limit is missed:
 - The comparator's threshold error without mismatch is 0.95 mV at ff_passives_wcs and 0.86 mV at ss_cold_high_supply, against 0.55 mV at slow_cold. The mismatch spread adds to it.
 - The ptat_bias output feeding cm_ref keeps 0.305 V of headroom (icm_headroom_v) at ff_hot_low_supply.
 - I_EE depends on VDDA. At tt, code 14 gives 196.0 uA at 3.0 V and 203.6 uA at 3.6 V (3.9 %), and code 31 gives 551 and 581 uA. Calibration at wake-up removes the static part, but a VDDA step while the code is held moves the corner by about 1.5 %, since Gm grows as about I_EE^0.39 at typical.
-- The VDDD monitor releases 344 ns after the supply switch closes at ss_cold_high_supply, the trade recorded in VDDD monitor release after power-down.
+- The monitor with the nMOS sense transistor released 344 ns after the supply switch closed at ss_cold_high_supply. The divider-referenced monitor releases in 17.4 ns there.
 
 gm_cell runs at the nominal 202 uA. At ss_cold_high_supply and ff_passives_wcs the filter calibrates to nearly twice that current, where the emitter resistor drop raises the VCE of an off unit under overload. These block testbenches do not show that case, and the stress testbench was not run at the crossings.
 
