@@ -57,6 +57,8 @@ The calibration range does not hold the four codes at each end under this spread
 
 At fast_hot one sample in ten would sit below code 0, and at slow_cold the top margin falls to 1.9 codes. Widening r would cost the 3 % step at the fast corners, so the larger lever is the PTAT cell's own matching (its delta-VBE pair and output mirrors).
 
+The PTAT core has since been rebuilt from 16 and 128 HBT units. The same ten samples with it are given in the note on PTAT bias matching, and the tables above are those of the first cut.
+
 ## Settling and current
 
 Settling, start-up and the cal boost of the drivers are described in the notes on DAC settling and DAC start-up. In run (cal low) the DAC draws 267.4 uA at code 16 and typical (dac_step testbench, `tail_dac_run_ua`), the same as before the cal boost, and 260.1 uA at code 13 in dac_law including the 20 uA of itail. With cal high it draws 593 uA at code 16.
