@@ -82,7 +82,7 @@ The first cut (the same testbench on a scratch copy of commit 02e3b2f, typical a
 
 ## Whole circuit
 
-The whole circuit was run at typical with the new cell (`signoff sim signoff/doublet.toml wakeup --corner typical --out build/signoff/wakeup_typ` and `stress` into `build/signoff/stress_typ`, extracted doublet_gm). The wake-up gave 1.410 us, a gain of -0.212 dB, 1.630 mA and code 16, as in the results of the kutra-doublet README. The stress testbench, with both supply orders at 3.6 V, gave vce_max_v of 1.607 V in G3 (xfilter.x3.xq3), the known miss at the filter start. The PTAT core saw at most 0.689 V in both orders. The wake-up ran in 370 s and the stress testbench in 16 minutes on a shared machine, so the 135 added HBTs do not slow the whole-circuit runs noticeably. The bias_blocks testbench, which holds ten copies of the cell, took about twice as long as before.
+The whole circuit was run at typical with the new cell (`signoff sim signoff/doublet.toml wakeup --corner typical --out build/signoff/wakeup_typ` and `stress` into `build/signoff/stress_typ`, extracted doublet_gm). The wake-up gave 1.410 us, a gain of -0.212 dB, 1.630 mA and code 16, as in the results of the kutra-doublet README. The stress testbench, with both supply orders at 3.6 V, gave vce_max_v of 1.607 V in G3 (xfilter.x3.xq3), the known miss at the filter start. The PTAT core saw at most 0.689 V in both orders. The wake-up ran in 370 s and the stress testbench in 16 minutes on a shared machine, against 443 to 481 s and 868 to 881 s in the CPU time section of the kutra-doublet README, so the 135 added HBTs cost little in the whole-circuit runs. The bias_blocks testbench, which holds ten copies of the cell, took about twice as long as before.
 
 ## Open points
 
