@@ -37,3 +37,15 @@ A probe on the schematic at the same crossing (ff, -40 C, 3.6 V, VDDD 1.32 V, wi
 | 8 x 30 um | 9 | 48.3 | 13.0 |
 
 The extracted cell reads about 2 degrees under the schematic here (38.6 against 40.9), so caps of about 8 x 30 um would just reach 45 degrees on the extracted cell, at the cost of about 100 fF more differential capacitance per cell to take out of C1, C2 and C_R and a slower CM loop. That is a stop-gap, and we did not take it in this pass. The probe was run from a configuration and cell copies under build/, which are not kept.
+
+## Second attempt: larger caps and a narrower CMFB pair
+
+The drain switches of the filter start raise the cells' output resistance, and with it the CM loop gain. The crossover at the crossing moved up, and the 8 x 30 um caps that gave 48.3 degrees in the probe above gave 44.3 degrees (code 9, ugf 14.0 MHz). We probed two more cells at the same crossing with the cmfb testbench (schematic, a configuration and cell copies under build/ that are not kept):
+
+| CM caps | CMFB pair | code | pm_deg | ugf_node1_mhz |
+|---|---|---|---|---|
+| 8 x 30 um | 20/1 um | 9 | 44.3 | 14.0 |
+| 8 x 40 um | 20/1 um | 10 | 47.8 | 12.1 |
+| 8 x 30 um | 10/1 um | 9 | 49.4 | 12.5 |
+
+We took 8 x 30 um caps and a CMFB pair of one tail unit each (xmcs, xmcr 10/1 um). The narrower pair lowers the loop gain and the load on cmx, and needs no more area. In the layout the pair sits side by side between two dummies, where it had a common centroid of two units each. The caps grew upward from the same bottom edge. C1, C2 and C_R were made smaller by the caps' extra differential capacitance (C1 halves 41.12 to 40.26 um, C2 halves 27.96 to 26.68 um, C_R 47.81 to 47.07 um).

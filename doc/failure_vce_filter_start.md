@@ -33,4 +33,35 @@ The slow_cold run of attempt 2 also had the larger CM compensation caps. The tri
 | a 0.15 pF kick from enb onto each cell's CMFB mirror node, with the line capacitors | 1.61 V, G2 |
 | the kick with 0.4 pF from enb onto each cell's load gates | 2.46 V, G5 |
 
-None of these was kept, and the row stays unmet. The start is a race between the tails, the loads and the CMFB mirror of five cells, and every trial that moved one of them moved the nodes past a rail in one direction or the other. A cell whose CMFB can hold the start needs a different CM loop, for example a CMFB that steers current around zero instead of adding an eighth of the load current, so that nothing in the cell waits on a node that starts at VDDA. That changes the drawn cell and its layout, and is the next step.
+None of these was kept. The start is a race between the tails, the loads and the CMFB mirror of five cells, and every trial that moved one of them moved the nodes past a rail in one direction or the other.
+
+## Fourth attempt: switches in the drains
+
+We first tried a CMFB of pMOS that steers a tail of four load units between the outputs and vssa, with no mirror node. In the trimmed deck it changed nothing (1.595 V against 1.600 V in G3), and its pair needed 1.4 V of VSG with the well on vdda, which leaves no headroom at 3.0 V. The trimmed deck then showed where the dip comes from. In a wake-up from power-down with en high, the filter started 12 cycles after en while V_LOAD was still at 3.45 V, because the DAC takes up to 394 ns to start. In a wake-up from standby the lines had settled, but the gate charge of the loads and of the tails still moved both lines at the start.
+
+The fix has four parts, all in the schematic and the drawn cell:
+
+- Each doublet_gm switches its tails and loads in their drains (xmsa, xmsb, xmsc and xmsp, xmsn), and every tail and load gate stays on vtail or vload. No line moves at the start any more. The mirror node no longer starts at VDDA either, since its pull-up is gone.
+- The controller starts the filter and the replica 20 cycles after en instead of 12 (FILTER_WAIT), so V_LOAD has settled in every wake-up. The trials still start after 24 cycles, so the wake-up time does not change.
+- The loads' drain switches get their own complement of filter_en with a slow falling edge (xpfs, xnfs in kutra_doublet), so they close over about 20 ns after the tails. With both edges fast, the charge of the load drains (held at VDDA while off) lifted the nodes to 2.4 V.
+- The output buffer closes its input switches over about 100 ns, so its emitters follow the filter instead of pulling node 2 down through saturated followers. Its collector node now sits 0.2 V instead of 0.3 V above the input common mode, which leaves room for the jump of that node when the filter turns off and the inputs fall faster than the 4 pF outputs.
+
+Trials in the trimmed deck (typical, 3.6 V, schematic cell):
+
+| trial | highest VCE |
+|---|---|
+| drain switches, 12 cycles | 1.17 V, buffer |
+| drain switches, 20 cycles, both switch edges fast | 1.68 V, G1 (nodes lifted to 2.4 V) |
+| drain switches, 20 cycles, slow load switch edge | 1.20 V, buffer |
+| the same, 12 cycles | 1.61 V, G3 (V_LOAD not settled) |
+
+The stress testbench, `signoff sim benches/blocks.toml stress --corner CORNER --samples 0` on the schematic, gave 1.538 V at typical with the buffer collector at 0.3 V, and then with the 0.2 V lift:
+
+| corner | highest VCE | where |
+|---|---|---|
+| typical | 1.335 V | buffer follower |
+| slow_cold | 1.333 V | buffer follower |
+| fast_hot | 1.374 V | comparator |
+
+At fast_hot the first runs stopped with a time step too small at the moment the filter turned off. The buffer's slower enable had also slowed the fall of its base switches' gate, so the bases were still on node 2 while the collector node was pulled to vssa. The base switch gate falls fast again (xmndel 2 um) and the run completes.
+
