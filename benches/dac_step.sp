@@ -27,34 +27,22 @@ xdcmp icmp icmp 0 0 sg13_hv_nmos w=5u l=2u
 vdacrail vdda_dac 0 {vdd}
 xdac b0 b1 b2 b3 b4 cal hi itail vts vls vdda_dac 0 tail_dac
 
-* FIVE CELLS ON THE LINES, SERIES SWITCH, 9 TAIL AND 14 LOAD GATES EACH
-* Cell 1 has one tail and one load unit measured on its own.
+* GATE LOAD OF FIVE CELLS
+* The cells switch their tails and loads in the drains, so every gate stays on its line in every mode.
+* Nine tail units (eight and the CMFB tail) and fourteen load units per cell, less the measured pair.
+.subckt cell_gates vt vl td vcm vdda
+xtg td vt 0 0 sg13_hv_nmos w=440u l=1u ng=44
+xlg vcm vl vdda vdda sg13_hv_pmos w=690u l=2u ng=69
+.ends
+
+* FIVE CELLS ON THE LINES
 cwt vts 0 100f
 cwl vls 0 100f
-xst1 tg1 hi vts 0 sg13_hv_nmos w=2u l=0.5u
-xtg1 td tg1 0 0 sg13_hv_nmos w=80u l=1u ng=8
+xgs vts vls td vcmb vdda cell_gates
 vmts tdm td 0
-xtm tdm tg1 0 0 sg13_hv_nmos w=10u l=1u
-xsl1 lg1 0 vls vdda sg13_hv_pmos w=2u l=0.5u
-xlg1 vcmb lg1 vdda vdda sg13_hv_pmos w=130u l=2u ng=13
+xtm tdm vts 0 0 sg13_hv_nmos w=10u l=1u
 vmls ldm vcmb 0
-xlm ldm lg1 vdda vdda sg13_hv_pmos w=10u l=2u
-xst2 tg2 hi vts 0 sg13_hv_nmos w=2u l=0.5u
-xtg2 td tg2 0 0 sg13_hv_nmos w=90u l=1u ng=9
-xsl2 lg2 0 vls vdda sg13_hv_pmos w=2u l=0.5u
-xlg2 vcmb lg2 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
-xst3 tg3 hi vts 0 sg13_hv_nmos w=2u l=0.5u
-xtg3 td tg3 0 0 sg13_hv_nmos w=90u l=1u ng=9
-xsl3 lg3 0 vls vdda sg13_hv_pmos w=2u l=0.5u
-xlg3 vcmb lg3 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
-xst4 tg4 hi vts 0 sg13_hv_nmos w=2u l=0.5u
-xtg4 td tg4 0 0 sg13_hv_nmos w=90u l=1u ng=9
-xsl4 lg4 0 vls vdda sg13_hv_pmos w=2u l=0.5u
-xlg4 vcmb lg4 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
-xst5 tg5 hi vts 0 sg13_hv_nmos w=2u l=0.5u
-xtg5 td tg5 0 0 sg13_hv_nmos w=90u l=1u ng=9
-xsl5 lg5 0 vls vdda sg13_hv_pmos w=2u l=0.5u
-xlg5 vcmb lg5 vdda vdda sg13_hv_pmos w=140u l=2u ng=14
+xlm ldm vls vdda vdda sg13_hv_pmos w=10u l=2u
 
 * ENABLE FROM POWER-DOWN AT 100 NS, BIAS INCLUDED, CODE 16 WITH CAL HIGH
 ven en 0 pwl(0 0 100n 0 100.2n {vdd})
@@ -63,15 +51,15 @@ xdcmu icmu icmu 0 0 sg13_hv_nmos w=5u l=2u
 xdbufu ibufu ibufu 0 0 sg13_hv_nmos w=5u l=1u
 xdcmpu icmpu icmpu 0 0 sg13_hv_nmos w=5u l=2u
 xdacu 0 0 0 0 hi hi en itu vtu vlu vdda 0 tail_dac
-ctu vtu 0 16p
-clu vlu 0 10p
+cwtu vtu 0 100f
+cwlu vlu 0 100f
+xgu vtu vlu td vcmb vdda cell_gates
 vmtu tdu td 0
 xtu tdu vtu 0 0 sg13_hv_nmos w=10u l=1u
 vmlu ldu vcmb 0
 xlu ldu vlu vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CAL FALLS AT CODE 16, NO CODE CHANGE, AT 1500 NS
-* Lumped line loads of the five cells, without their switches.
 vcalk calk 0 pwl(0 {vdd} 1500n {vdd} 1500.2n 0)
 xptatk hi itk icmk ibufk icmpk vdda 0 ptat_bias
 xdcmk icmk icmk 0 0 sg13_hv_nmos w=5u l=2u
@@ -79,8 +67,9 @@ xdbufk ibufk ibufk 0 0 sg13_hv_nmos w=5u l=1u
 xdcmpk icmpk icmpk 0 0 sg13_hv_nmos w=5u l=2u
 vdacrailk vdda_k 0 {vdd}
 xdack 0 0 0 0 hi calk hi itk vtk vlk vdda_k 0 tail_dac
-ctk vtk 0 2p
-clk vlk 0 5p
+cwtk vtk 0 100f
+cwlk vlk 0 100f
+xgk vtk vlk td vcmb vdda cell_gates
 vmtk tdk td 0
 xtk tdk vtk 0 0 sg13_hv_nmos w=10u l=1u
 vmlk ldk vcmb 0

@@ -47,15 +47,15 @@ The drawn cell passes the kit's DRC decks with no error and matches its schemati
 
 signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S (note in doc).
 
-The calibration finds codes 8 to 27 at the corners on the extracted cell, 7 to 25 at the crossings of the supply, temperature and passive corners (schematic), and 12 to 21 over the ten mismatch samples at typical. One code moves the corner by 2.91 % at fast_hot (trim_step block testbench, schematic), the largest step of the calibrated codes. The tail DAC runs with the bias, in standby too, and its drivers carry about 330 uA more while cal is high. hd3, noise and stress were also run at the crossings (doc, crossings note).
+The calibration finds codes 8 to 27 at the corners on the extracted cell, 7 to 25 at the crossings of the supply, temperature and passive corners (schematic), and 12 to 21 over the ten mismatch samples at typical. One code moves the corner by 2.91 % at fast_hot (trim_step block testbench, schematic), the largest step of the calibrated codes. The tail DAC runs with the bias, in standby too, and its drivers carry about 300 uA more while cal is high. hd3, noise and stress were also run at the crossings (doc, crossings note).
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
 - vce_max is missed in G3 as the filter starts: 1.606 V at typical and 1.725 V at slow_cold (1.72 V at ss, -40 C and 3.6 V). The tails come on within about 10 ns, while the load gates and the CMFB mirror node start from VDDA and lag, so the integrating nodes fall and then overshoot. Three recorded attempts (DAC with the bias, comparator cascode level, and ten trials on the filter start) did not clear it, and the note on HBT VCE at the filter start gives the figures.
 - The CM loop of two cells misses its margin at ff with the fast_hot passives, -40 C and 3.6 V (38.6 degrees at code 9, extracted), a crossing kept as its own row. Larger CM caps raised it on the schematic but not enough on the extracted cell.
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
-- The tail DAC settles a move of eight codes on V_LOAD in 46 to 59 ns, against the 40 ns of the two reset cycles (dac_step block testbench). V_TAIL now settles in time.
-- Under mismatch the code needed at typical spreads by 2.0 codes (sigma, ten dac_law samples), so at the extreme corners four codes at each end are not kept.
+- The tail DAC settles a move of eight codes within 40 ns on both lines (17 to 25 ns on V_TAIL, 25 to 36 ns on V_LOAD, dac_step block testbench at the three corners, schematic), but a full-scale step with cal low takes up to 75 ns.
+- Under mismatch the code needed at typical spreads by 1.4 codes (sigma, ten dac_law samples), mostly from ptat_bias, so at the extreme corners four codes at each end are not kept.
 - The VDDD monitor releases 344 ns after pd at ss, -40 C and 3.6 V. A VBE-referenced trip released within 64 ns at every corner but stopped the whole circuit's power-down operating point, so it was not taken.
 - The wakeup testbench found no power-down operating point at the crossing of ff with wcs passives at -40 C and 3.0 V, so it gave no figure there.
 - There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
