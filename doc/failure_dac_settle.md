@@ -46,16 +46,16 @@ Without the cal boost the same testbench (netlist of this note with the CAL BOOS
 
 The cells now switch their tails and loads in the drains, so every tail and load gate stays on vtail and vload in every mode where the DAC runs. The dac_step testbench was changed to match. Each of its three DACs drives the gates of five cells directly (45 tail units of w=10u l=1u and 70 load units of w=10u l=2u, with one unit of each measured) and 100 fF of wire, with no series switch. The start-up section had 16 pF and 10 pF and the cal-fall section 2 pF and 5 pF in their place. The previous netlist in the new testbench settles the eight-code moves in 23 to 31 ns on vtail and 44 to 55 ns on vload, and starts in 211 to 370 ns (base rows of the table below), so removing the cell switches alone does not bring vload in.
 
-A scratch run at typical with the internal nodes saved showed where vload lost its time. vlref rang with a period of about 20 ns and was still 10 mV off 35 ns after the edge, and vload followed it. With the vload driver's input gate fed from an ideal copy of vlref, vlref settled without overshoot, within 4 mV after 25 ns. The slewing driver kicked vlref through the gate charge of its 100 um by 0.7 um input device, and the load reference loop took the kick back slowly.
+A scratch run at typical with the internal nodes saved showed where vload lost its time. vlref rang with a period of about 25 ns and was still 10 mV off 35 ns after the edge, and vload followed it. With the vload driver's input gate fed from an ideal copy of vlref, vlref settled without overshoot, within 4 mV after 25 ns. The slewing driver kicked vlref through the gate charge of its 100 um by 0.7 um input device, and the load reference loop took the kick back slowly.
 
 We tried these, each in a scratch copy of the testbench at typical (moves at 300, 600 and 900 ns):
 
-- A 1 pF capacitor on vlref to swallow the kick. The follower pole fell inside the loop, and vload rang for 80 to 93 ns. Dropped.
-- A follower six times wider. The loop node moved up by 250 mV and vload took 32 to 46 ns. Dropped.
+- A 1 pF capacitor on vlref to swallow the kick. The follower pole fell inside the loop, and vload rang for 79 to 93 ns. Dropped.
 - A vload input pair of 40 um by 0.5 um instead of 100 um by 0.7 um. vload settled in 28 to 40 ns. Kept.
+- With that pair, a follower six times wider. The loop node moved up by 250 mV and vload took 32 to 46 ns. Dropped.
 - The damping resistor of the loop. With 40 um instead of 25 um a slow tail remained (33 to 39 ns), with 15 um vload settled in 26 to 30 ns. A smaller loop capacitor (9 um or 10 um square) rang. Kept at 15 um and 12 um square.
 
-The matching work on the converter (see the tail DAC law note) then slowed vtref. More output HBTs load vb. With 64 output units at the old I_REF of 6.7 uA, vb was still 1.8 mV off 10 ns after a move, three times as far as before, and vtail took 34 to 37 ns and vload 40 to 46 ns. The turnaround now runs at I_EE/4 from a 1:1 ratio of 48 reference and 48 output HBTs, and I_REF was raised to 10.4 uA with R_X retuned to keep the law. vb is 1.1 mV off after 10 ns, and vtail settles faster than before because the vtref diode carries four times the current.
+The matching work on the converter (see the tail DAC law note) then slowed vtref. More output HBTs load vb. With 64 and 64 units at the old I_REF of 6.7 uA (and a 1:2 mirror into the two-unit diode), vb was still 1.8 mV off 10 ns after a move, three times as far as before, and vtail took 34 to 37 ns and vload 40 to 46 ns. The turnaround now runs at I_EE/4 from a 1:1 ratio of 48 reference and 48 output HBTs, and I_REF was raised to 10.4 uA with R_X retuned to keep the law. vb is 1.1 mV off after 10 ns, and vtail settles faster than before because the vtref diode carries four times the current.
 
 The run current grew with the I_EE/4 branches, so the driver tails were cut to 40 uA (vtail) and 60 uA (vload). The drivers now draw about 110 uA in run, close to the 100 uA of the plan, and the whole DAC draws 35 uA more than before at code 16. With the cal boost the pairs still get 220 uA and 180 uA during the SAR trials.
 
@@ -74,4 +74,4 @@ Runs: `signoff sim benches/blocks.toml dac_step --corner CORNER --samples 0 --ou
 | fast_hot | base | 22.8 to 29.3 | 45.0 to 50.7 | 38.5 to 50.8 | 59.9 to 68.8 | 211 | 3.9, 26 | 399 / 877 |
 | fast_hot | new | 16.8 to 17.6 | 25.0 to 29.4 | 40.3 to 44.8 | 52.1 to 69.8 | 198 | 1.5, 25 | 453 / 894 |
 
-Both lines now settle every move of eight codes within 40 ns at the three corners, with at least 3.8 ns to spare on vload at slow_cold. The full-scale steps with cal low still take 39 to 75 ns. With cal low the code changes only once, when the calibration ends, and the wake-up allows the filter 200 ns after cal_done (see the fall of cal above), so they were not pursued. The start from en is within 6 ns of the previous netlist at every corner and stays under 400 ns. The run current at code 16 grew by 35 uA at typical (13 %), all of it in the I_EE/4 converter and vtref branches.
+Both lines now settle every move of eight codes within 40 ns at the three corners, with at least 3.8 ns to spare on vload at slow_cold. The full-scale steps with cal low still take 39 to 75 ns. With cal low the code changes only once, when the calibration ends, and the wake-up allows the filter 200 ns after cal_done (see the fall of cal above), so they were not pursued. The start from en is within 6 ns of the previous netlist at every corner and stays under 400 ns. The run current at code 16 grew by 35 uA at typical (13 %), the I_EE/4 branches less the smaller driver tails.

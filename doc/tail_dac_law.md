@@ -72,13 +72,13 @@ The same runs with one group of the earlier netlist drawing (ten seeds each) sho
 - R_X, under 0.7 %.
 - In the matched netlist the offset of the vtail follower showed up next, about 2.4 % with a 60 um pair and a 6 um by 6 um mirror, because the follower's offset moves every tail gate.
 
-The changes, each checked in the same scratch runs:
+The changes:
 
 - 48 reference and 48 output HBTs instead of 16 and 8, which brings the converter to 2.0 %. I_REF was raised from 6.7 to 10.4 uA to speed up vb, which the 48 output units load. With 64 and 64 units at the old I_REF, vtail took 34 to 37 ns to settle.
 - A vtref diode of two full tail units at I_EE/4 instead of half a unit at I_EE/16. Its mismatch against the tails can only shrink with area at the tails' own current density, so this branch had to carry more current. The converter delivers I_EE/4 directly and the pMOS mirror stays at 1:1, which keeps npt fast. A 1:2 mirror from I_EE/8 was tried and slowed vtail by 4 to 7 ns.
 - xmdi and xmnpb at w=4u l=8u in strong inversion instead of w=5u l=2u. A w=6u l=12u pair matched better but cost about 35 ns of start from en at typical, because ndi then charges to 1.5 V.
 - The vtail follower with a 100 um by 1 um pair and a 12 um by 6 um mirror. A 6 um by 6 um mirror matched as well, but its VGS sat 0.37 V above vtail (0.19 V with 12 um) and moved the cal-high to run ratio by 0.9 % at code 0.
-- R_X from l=12.1u to l=12.64u, because the long xmnpb no longer carries the 3 % channel-length excess of the short one, and I_REF trimmed to hold I_min.
+- R_X from l=12.1u to l=12.64u, because the long xmnpb no longer carries the 3 % excess that channel-length modulation gave the short one at its higher VDS, and I_REF trimmed to hold I_min.
 
 The calibration range still does not hold the four codes at each end under this spread. Taking the typical spread as it is at the other corners:
 
@@ -92,7 +92,7 @@ The rest of the spread is now mostly ptat_bias's share (5.5, 8.0 and 11.2 % with
 
 ## Settling and current
 
-Settling, start-up and the cal boost of the drivers are described in the notes on DAC settling and DAC start-up. In run (cal low) the DAC draws 302.5 uA at code 16 and typical (dac_step testbench, `tail_dac_run_ua`) and 280.6 uA at code 13 in dac_law. The I_EE/4 branches for matching added about 85 uA and the smaller driver tails gave back 50 uA, so the drivers draw about 110 uA. With cal high it draws 603 uA at code 16.
+Settling, start-up and the cal boost of the drivers are described in the notes on DAC settling and DAC start-up. In run (cal low) the DAC draws 302.5 uA at code 16 and typical (dac_step testbench, `tail_dac_run_ua`) and 280.6 uA at code 13 in dac_law. The I_EE/4 branches for matching added about 80 uA and the smaller driver tails gave back 50 uA, so the drivers draw about 110 uA. With cal high it draws 603 uA at code 16.
 
 ## HBT voltages
 
