@@ -13,6 +13,7 @@ from doublet_meas import measure, rawfile  # noqa: E402
 def response(folder, code):
     body = whole_circuit.static_lines(code) + whole_circuit.input_lines("dc 0 ac 0.5", "dc 0 ac 0.5 180") + [
         ".control",
+        whole_circuit.OPERATING_POINT,
         "save v(outp) v(outn)",
         "ac dec 50 100k 200meg",
         "write response.raw",

@@ -50,8 +50,11 @@ cinjbp binj bs2p 1m
 cinjbn binj bs2n 1m
 vinjb binj 0 dc 0 ac 0
 
+* The operating point comes from a ramped transient, because gmin and source stepping have failed
+* on the whole circuit at a held code.
 .control
 set num_threads=1
+optran 0 0 0 100n 1u 0
 
 * NODE 1
 ac dec 40 100k 3g

@@ -19,6 +19,7 @@ def main():
     body = whole_circuit.static_lines(code) + whole_circuit.input_lines(
         f"sin(0 {PEAK / 2:g} {FUNDAMENTAL:g})", f"sin(0 {-PEAK / 2:g} {FUNDAMENTAL:g})") + [
         ".control",
+        whole_circuit.OPERATING_POINT,
         "save v(outp) v(outn)",
         "tran 0.5n 2.5u 0 0.5n",
         "write hd3.raw",

@@ -23,6 +23,7 @@ def main():
     code, _ = whole_circuit.wake(folder, schematic)
     body = whole_circuit.static_lines(code) + whole_circuit.input_lines("dc 0 ac 1", "dc 0") + [
         ".control",
+        whole_circuit.OPERATING_POINT,
         "noise v(outp,outn) vinp dec 20 10k 100meg",
         "setplot noise2",
         "let vn_out_uv = onoise_total * 1e6",

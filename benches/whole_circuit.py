@@ -41,6 +41,11 @@ def netlist_lines(schematic):
     return lines
 
 
+# The run operating point at a held code (replica and comparator off) has stopped gmin and source
+# stepping at typical and fast_hot, so the static decks find it by a ramped transient instead.
+OPERATING_POINT = "optran 0 0 0 100n 1u 0"
+
+
 class SimulationError(Exception):
     pass
 
