@@ -50,11 +50,10 @@ cinjbp binj bs2p 1m
 cinjbn binj bs2n 1m
 vinjb binj 0 dc 0 ac 0
 
-* The operating point comes from a ramped transient, because gmin and source stepping have failed
-* on the whole circuit at a held code.
+* As in the other static decks, a 2 us transient is the last fallback for the operating point.
 .control
 set num_threads=1
-optran 0 0 0 100n 1u 0
+optran 1 1 1 100n 2u 0
 
 * NODE 1
 ac dec 40 100k 3g

@@ -42,8 +42,9 @@ def netlist_lines(schematic):
 
 
 # The run operating point at a held code (replica and comparator off) has stopped gmin and source
-# stepping at typical and fast_hot, so the static decks find it by a ramped transient instead.
-OPERATING_POINT = "optran 0 0 0 100n 1u 0"
+# stepping at typical and fast_hot. The static decks keep the usual steps and fall back on a 2 us
+# transient, which the default transient fallback did not pass there.
+OPERATING_POINT = "optran 1 1 1 100n 2u 0"
 
 
 class SimulationError(Exception):
