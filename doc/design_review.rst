@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - Exponential trim law: a base plus 5-bit binary trim of PTAT units into an rppd R_X, and an npn13G2 exponential converter, so I_EE = I_min r^code with r about 1.063. The supply dependence of the decision point went with the comparator repair of V2.
      - dac_law block testbench; calibration at fast_hot with VDDA 3.0 V as a row of the project's configuration; trim_step block testbench.
-     - The corner moves 2.91 % for one code at fast_hot (code 7, trim_step on the schematic). Every corner and crossing run keeps at least four codes at each end (codes 6 to 24 on the schematic, 8 to 27 on the extracted cell). Ten mismatch samples of dac_law at typical spread the code needed by 1.4 codes (sigma), mostly from ptat_bias since the tail DAC was matched, so at the extreme corners the four codes are not kept under mismatch. On the pending list.
+     - The corner moves 2.91 % for one code at fast_hot (code 7, trim_step on the schematic). Every corner and crossing run keeps at least four codes at each end (codes 6 to 24 on the schematic, 8 to 27 on the extracted cell). Ten mismatch samples of dac_law at typical spread the code needed by 1.03 codes (sigma, -1.4 to +2.2) since both ptat_bias and the tail DAC were matched, so at slow_cold the four codes at the top are not kept under mismatch. On the pending list.
    * - V4
      - hd3 and noise held code 9, which no corner calibrates to; cmfb used ideal VCM, tail and load sources.
      - medium

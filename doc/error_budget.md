@@ -11,6 +11,6 @@ The corner after calibration follows G2 G3 / (G4 G5), so each of the four cells 
 | ptat_bias, tail_dac and cm_ref | first circuit, same method | | 0.5 % (not rerun) |
 | sum in quadrature | | | 1.9 % |
 
-The tail DAC's own mismatch moves every cell and the replica together, so it shifts the code and not the corner. Over ten samples of the dac_law testbench, with the PTAT bias drawing too, the code for a given I_EE spreads by 1.4 codes sigma at typical (see the tail DAC law note).
+The tail DAC's own mismatch moves every cell and the replica together, so it shifts the code and not the corner. Over ten samples of the dac_law testbench, with the PTAT bias drawing too, the code for a given I_EE spreads by 1.03 codes sigma at typical (see the tail DAC law note).
 
 The whole circuit over the ten samples gave a sigma of 1.0 % on the schematic (attempt 2 in the fc_mismatch runs note) and 1.6 % on the extracted cell (attempt 3). Both are below the 1.9 % sum, which counts the quantization twice (it is part of the replica figure of the first circuit) and uses the first circuit's figures for the string and the bias blocks. The cells' Gm remains the largest source. A lower sigma needs more degeneration, which costs trim range and current (see the degeneration trade note).

@@ -1,6 +1,6 @@
 # PTAT bias matching
 
-ptat_bias is a delta-VBE core of npn13G2 units with a pMOS mirror. A Q1 group of 16 units, wired as a diode, and a Q8 group of 128 units share their bases, and R_P (rppd, 2 um by 42.45 um) under the Q8 emitters carries I_P = VT ln 8 / R_P, 10 uA at 27 C. An nMOS pair holds the Q8 collector near VBE, and the mirror copies I_P to the outputs. The start-up leg and the power-down clamps are those of the first cut.
+ptat_bias is a delta-VBE core of npn13G2 units with a pMOS mirror. A Q1 group of 4 units, wired as a diode, and a Q8 group of 32 units share their bases, and R_P (rppd, 2 um by 42.45 um) under the Q8 emitters carries I_P = VT ln 8 / R_P, 10 uA at 27 C. An nMOS pair holds the Q8 collector near VBE, and the mirror copies I_P to the outputs. The start-up leg and the power-down clamps are those of the first cut.
 
 | Port | Current at typical (uA) | Load |
 |---|---|---|
@@ -11,11 +11,13 @@ ptat_bias is a delta-VBE core of npn13G2 units with a pMOS mirror. A Q1 group of
 
 The currents are from the ptat_mismatch testbench at typical with the outputs held at their loads' node voltages (`signoff sim benches/blocks.toml ptat_mismatch --corner typical --out build/signoff/ptat_mm_after_nom`, schematic). The cell draws 92.2 uA from VDDA with all four outputs loaded (ptat_bias_on_ua of bias_blocks at typical), of which 22.0 uA is its own.
 
-## Why the core has 144 units
+## Why the core has 36 units
 
 The kit's HBT mismatch libraries give every npn13G2 instance one area factor of sigma 10 %, whatever its Nx. The ratio of the two groups then has an error of 0.1 sqrt(1/n1 + 1/n8) in its logarithm, and I_P takes that error divided by ln 8. With one unit against eight this is 5.1 %, with 4 against 32 it is 2.6 %, and with 16 against 128 it is 1.3 %. A ratio other than 8 gains nothing for a given number of units, and ln 8 is also part of the tail DAC's law, so it stays.
 
-The units are meant to be placed as a 12 by 12 array of 3 by 3 tiles, with a Q1 unit in the middle of each tile, which keeps the common centroid of the first cut's single tile. The cell has no layout yet, so this is not checked.
+We first took 16 against 128 units (attempt 7 below). With that core the whole circuit found no operating point in the calibration testbench's response deck at fast_hot, where gmin stepping, source stepping and the transient fallback all failed. The same deck converged with the first cut's core, and with 4 against 32 units. The core is therefore 4 against 32 units (attempt 8), which halves the HBT share of the first cut, and R_P and the mirror stay as in attempt 7.
+
+The units are meant to be placed as a 6 by 6 array of 3 by 3 tiles, with a Q1 unit in the middle of each tile, which keeps the common centroid of the first cut's single tile. The cell has no layout yet, so this is not checked.
 
 ## Where the spread came from
 
@@ -45,7 +47,8 @@ Each attempt was run over seeds 1 to 200 in the scratch copy. The ten-seed colum
 | 4 | 16:128 | 1u by 21.3u | 10u/2u | 1.62 % | 1.64 % | 1.40 %, 1.51 % | not run |
 | 5 | 16:128 | 2u by 42.6u | 20u/4u | 1.24 % | 1.31 % | 1.14 %, 1.13 % | 467, 495 |
 | 6 | 16:128 | 2u by 42.6u | 14u/2.8u | 1.38 % | 1.40 % | 0.90 %, 1.07 % | 250, 266 |
-| 7, taken | 16:128 | 2u by 42.45u | 10u/2u | 1.54 % | 1.60 % | 1.11 %, 1.35 % | 148, 163 |
+| 7 | 16:128 | 2u by 42.45u | 10u/2u | 1.54 % | 1.60 % | 1.11 %, 1.35 % | 148, 163 |
+| 8, taken | 4:32 | 2u by 42.45u | 10u/2u | not run | not run | 2.45 %, 2.50 % | not run |
 
 Attempts 1 to 3 do not halve the ten-sample figure of the first cut, so they were not carried further. Attempt 4 does, with little margin for icm.
 
@@ -57,7 +60,9 @@ Mirror devices of different sizes for the core pair and the outputs were also tr
 
 All runs are schematic, with signoff's fixed seeds 1 to 10 for the mismatch samples.
 
-| Figure | Run | First cut | Now |
+The table gives the runs of attempt 7. For the core as taken (attempt 8), `signoff sim benches/blocks.toml ptat_mismatch --corner typical --samples 10 -j 1 --out build/signoff/ptat_mm_4_32` gives itail 19.29 to 20.82 uA (sigma 2.45 %) and icm 9.63 to 10.28 uA (sigma 2.50 %). With the rematched tail DAC as well (tail DAC law note), `signoff sim benches/blocks.toml dac_law --corner typical --samples 10 -j 2 --out build/signoff/law_final` moves the code for 205 uA by -1.4 to +2.2 codes from its nominal 14.4 (sigma 1.03 codes), against -4.1 to +2.1 codes (sigma 2.0) for the first cuts of both cells.
+
+| Figure | Run | First cut | Attempt 7 (16:128) |
 |---|---|---|---|
 | itail sigma, ten samples at typical | `signoff sim benches/blocks.toml ptat_mismatch --corner typical --samples 10 -j 2 --out build/signoff/ptat_mm_before`, then `ptat_mm_after` | 3.30 % (mean 20.57 uA) | 1.11 % (mean 19.80 uA) |
 | icm sigma, ten samples at typical | same | 3.54 % (mean 10.21 uA) | 1.35 % (mean 9.81 uA) |

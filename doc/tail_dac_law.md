@@ -53,7 +53,7 @@ Ten mismatch samples of the dac_law testbench at typical (`signoff sim benches/b
 | I_EE at code 31 (uA) | 566.7 | 511.1 to 757.6 | 77.8 (12.4 %) | 2.01 | 101.9 (16.1 %) |
 | r | 1.0635 | 1.0612 to 1.0690 | 0.0024 | | 0.0024 |
 
-A code here is ln r = 0.0616 of the nominal law. The code that gives the 205 uA needed at typical moves from its nominal 14.4 by -3.1 to +1.1 codes over the ten samples (sigma 1.37 codes). Before, it moved by -4.1 to +2.1 codes (sigma 2.0 codes).
+A code here is ln r = 0.0616 of the nominal law. The code that gives the 205 uA needed at typical moves from its nominal 14.4 by -3.1 to +1.1 codes over the ten samples (sigma 1.37 codes). Before, it moved by -4.1 to +2.1 codes (sigma 2.0 codes). With the PTAT core of 4 and 32 units as well (PTAT bias matching note), the same testbench (`--out build/signoff/law_final`) gives -1.4 to +2.2 codes (sigma 1.03 codes).
 
 ### Own share of tail_dac
 
