@@ -66,8 +66,8 @@ xmcp dp cd vdda vdda sg13_hv_pmos w=10u l=2u ; 1:1, I_EE/16 per side
 xmcn dn cd vdda vdda sg13_hv_pmos w=10u l=2u
 
 * CM LOOP COMPENSATION
-xccp outp vssa cap_cmim w=8u l=30u ; sets the CM crossover below the mirror pole, which falls with the code
-xccn outn vssa cap_cmim w=8u l=30u
+xccp outp vssa cap_cmim w=8u l=40u ; sets the CM crossover below the mirror pole, which falls with the code
+xccn outn vssa cap_cmim w=8u l=40u
 
 * OUTPUT CLAMP
 xqcp outp outp outn vssa npn13G2 Nx=1 selft=0 ; one VBE of differential swing
@@ -77,10 +77,10 @@ xqcn outn outn outp vssa npn13G2 Nx=1 selft=0
 * Tails and loads are switched in their drains and their gates stay on vtail and vload. Switched
 * gates dumped their charge on both lines at every start, the loads lagged the tails, and the
 * integrating nodes fell and overshot until G3 saw 1.6 V.
-xmsa ea en ta vssa sg13_hv_nmos w=10u l=1u ; tail unit, about 40 mV at I_EE/2
+xmsa ea en ta vssa sg13_hv_nmos w=10u l=1u ; tail unit, 0.05 to 0.12 V of drop at the calibrated codes
 xmsb eb en tb vssa sg13_hv_nmos w=10u l=1u
 xmsc cts en vssa vssa sg13_hv_nmos w=10u l=1u
-xmsp outp enb dp vdda sg13_hv_pmos w=10u l=0.5u ; about 0.1 V at I_EE/2, the loads keep 1 V of VSD
+xmsp outp enb dp vdda sg13_hv_pmos w=10u l=0.5u ; 0.27 V of drop at typical, up to 0.55 V at code 31
 xmsn outn enb dn vdda sg13_hv_pmos w=10u l=0.5u
 xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrating node
 xmopp outp en vcm vdda sg13_hv_pmos w=1u l=0.5u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 to N3, which changed the architecture and are reviewed here the same way. The review of the first circuit gave V1 to V10. The new degeneration and the exponential trim law were given, before they were designed, to a reviewer who had no part in them, and T1 to T7 are what that review showed by calculation and short simulations. Each row names the test or run that covers it and whether that run exists now.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it. Their findings R1 to R10 were fixed in the plan. A second reading of the plan gave cases S1 to S5, and the first integration of the whole circuit gave N1 to N3, which changed the architecture and are reviewed here the same way. The review of the first circuit gave V1 to V10. The new degeneration and the exponential trim law were given, before they were designed, to a reviewer who had no part in them, and T1 to T7 are what that review showed by calculation and short simulations. The drain-switched cell, the enable sequence and the matched bias chain were reviewed the same way, by static decks and short transients, and W1 to W7 are what that review found. Each row names the test or run that covers it and whether that run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,45 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - NOMINAL_CODE is 14.
      - Logic testbench.
      - Covered now.
+   * - W1
+     - ss MOS with wcs passives at 125 C and VDDA 3.0 V, code 31 (static deck): node 1 settles at 1.05 V against VCM 1.64 V, G1's HBTs saturate and G3's tails fall into triode, and a start from standby ends in the same state. Node 1 sits 146 mV under VCM at code 24 and 263 mV at code 29. The fed-forward loads carry 79 % of I_EE/2 there, and the load drain switch takes 0.5 to 0.63 V, which leaves the CMFB mirror's output device at the edge of triode. The cell before the drain switches sat 150 mV low at the same point without latching.
+     - high
+     - Not repaired in this pass. A wider load drain switch (two fingers) would halve its drop.
+     - Calibration at the crossing ss_hot_low_supply_wcs of benches/blocks.toml; a static check of the common mode and of every device's saturation at codes 24 to 31 there.
+     - Open, on the pending list (cm_headroom_hot_wcs).
+   * - W2
+     - The load drain switch drops 0.27 V at typical code 16 and 0.55 V at code 31, and the tail drain switch 0.05 to 0.12 V. The loads keep 0.88 to 1.19 V of VSD against the plan's 1.3 V, and the common emitters fall to 0.51 V at slow_cold, codes 27 and 31.
+     - medium
+     - The cell's comments give the measured drops. Every tail, load and CMFB device stays saturated at the three corners.
+     - Static decks at the corners (review scratch runs).
+     - Recorded; the repair is that of W1.
+   * - W3
+     - At the filter start, typical, 3.6 V, the tails conduct about 15 ns before the load switches. Node 1 falls to 0.90 V, the common emitters of G2 and G3 to 0.13 V, and pin vcm dips from 1.54 to 1.22 V through the nMOS hold switches, whose gates follow the slow enb. At ss, wcs, 125 C, 3.0 V the gap is 25 ns and vcm dips by 0.46 V.
+     - medium
+     - None yet. The stress testbench peaks at 1.335 V, so no HBT is overstressed, and vcm has recovered to 4 mV by the first trial.
+     - Stress testbench; a turn-on transient reading v(vcm).
+     - Open as a design note; no row depends on it.
+   * - W4
+     - With FILTER_WAIT 20 the filter and replica start 80 ns before the first reset. At the start of the MSB integration vtail is 3 mV off (about 0.2 LSB) and vcm 4 mV.
+     - low
+     - None. The calibration rows are met at the corners and over ten mismatch samples.
+     - Calibration and fc_mismatch rows.
+     - Covered by the rows.
+   * - W5
+     - optran 0 0 0 100n 1u 0 skipped the usual operating-point steps, failed at several corners and changed the first CM loop figure of cell_cmfb.
+     - medium
+     - The static decks keep the usual steps and use a 2 us transient only as the last fallback (optran 1 1 1 100n 2u 0). cell_cmfb then gives the same margin as without it (56.5 degrees at typical).
+     - cell_cmfb and the static command testbenches.
+     - Covered now.
+   * - W6
+     - Turned off from the state of W1, the nodes jumped to 2.48 V and vcm to 1.92 V for about 200 ns.
+     - low
+     - Follows W1.
+     - Stress testbench at that crossing (not run).
+     - Open with W1.
+   * - W7
+     - In standby ea, eb, ct, cts and cd hold their voltage by leakage only, and that charge is dumped at enable.
+     - low
+     - None; their charge is part of the start measured by the stress testbench.
+     - Stress testbench.
+     - Recorded.

@@ -103,7 +103,7 @@ set pdrain [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 1]
 set remit [magic::gencell_makecell sg13g2::rppd w 4 l 30 bar 0]
 set rsense [magic::gencell_makecell sg13g2::rppd w 0.5 l 30 nx 20 bar 0]
 set csense [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
-set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 30]
+set ccomp [magic::gencell_makecell sg13g2::cap_cmim w 8 l 40]
 extblock $remit
 extblock $rsense
 units microns
@@ -439,7 +439,7 @@ foreach xr [list $xrsp $xrsn] xs [list $xsenp $xsenn] {
 
 set ycc 22.0
 foreach xcap {111.0 124.0} net {outp outn} {
-    place $ccomp $xcap [expr {$ycc + 11.0}]   ;# centre 11 um up, so the 30 um cap keeps its bottom edge at the wiring
+    place $ccomp $xcap [expr {$ycc + 16.0}]   ;# centre 16 um up, so the 40 um cap keeps its bottom edge at the wiring
     set xt [expr {$xcap - 3.0}]
     via via3 $xt $bus($net)
     vwire m4 $xt $bus($net) [expr {$ycc - 9.0}]

@@ -33,3 +33,11 @@ The later changes were not aimed at the spread: the tail DAC running with the bi
 | review repairs | 19.87 to 20.98 MHz, all ten (codes 12 to 21) | 20.40 MHz, 0.32 MHz (1.6 %) | none |
 
 The row is met, but sample 5 lies 21 kHz under 21 MHz, and the mean is 2 % above 20 MHz while the nominal typical point calibrates to 20.17 MHz. Four samples of the same run with the cal boost taken out (20.59, 20.44, 20.52 and 19.61 MHz, stopped after four) moved as much in both directions, so the boost is not what raised the mean. The margin to the row's upper end is the first thing to restore in the next pass, by centring C_R on the mismatch mean as in attempt 2.
+
+## Drain-switched cells
+
+The filter-start repair (note on HBT VCE at the filter start) moved the load drains off the integrating nodes, and the matched PTAT core and tail DAC changed the bias chain. A full `signoff run signoff/doublet.toml` with C_R at 47.07 um, stopped after the first five samples, gave 20.59, 20.77, 20.35, 20.57 and 21.27 MHz (mean 20.71 MHz), with the corners at 20.59 (code 17), 20.54 (28) and 20.87 MHz (9). The drain capacitance that left the filter's nodes lowered C1 and C2 more, in proportion, than it lowered C_R, so the corner rose against the replica.
+
+| attempt | what changed, and why | corner frequencies | mean, sigma | outside |
+|---|---|---|---|---|
+| 4 | C_R 46.26 um square, 3.4 % less area, to bring the mean of the five samples above to 20 MHz. | see the README results | see the README results | see the README results |
