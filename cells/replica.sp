@@ -66,7 +66,7 @@ xmo3 o5p cross rampn vssa sg13_hv_nmos w=8u l=0.45u
 xmo4 o5n cross rampp vssa sg13_hv_nmos w=8u l=0.45u
 
 * INTEGRATING CAPACITOR AND RESET
-xcr rampp rampn cap_cmim w=45.83u l=45.83u                ; C_R, set for a mean of 20 MHz over ten mismatch samples
+xcr rampp rampn cap_cmim w=45.04u l=45.04u                ; C_R, set for a mean of 20 MHz over ten mismatch samples
 xmrst rampp rst rampn vssa sg13_hv_nmos w=40u l=0.45u ; low on-resistance: G5 drives it during reset
 * Half-size dummies take back the reset switch's channel charge when it opens. Without them the
 * ramp common mode dropped by about 0.3 V at each release and the comparator HBTs saw 1.59 V.
