@@ -118,9 +118,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N3
      - vce_max at slow_cold and 3.6 V on a wake-up from power-down: the reset release waits for the VDDD monitor, so the bias, VCM and the filter start together. Node 2 rose to 1.77 V while node 1 was near 0.6 V, and G3's HBTs saw 1.72 V.
      - high
-     - filter_en and cal_en rise twelve cycles after en is seen, once VCM has settled, so the integrating nodes start from VCM. The trials still start after 24 cycles.
-     - Row vce_max; the logic testbench checks the twelve cycles.
-     - Covered now. The highest VCE is now in G2 at the filter start at typical and 3.6 V, about 25 mV under the limit, so the crossing runs must look at it.
+     - filter_en and cal_en rise twelve cycles after en is seen, once VCM has settled, so the integrating nodes start from VCM (now twenty cycles, see V9). The trials still start after 24 cycles.
+     - Row vce_max; the logic testbench checks the twenty cycles.
+     - Covered now. The filter start later peaked in G3 at 1.60 V, and was repaired under V9; the filter and replica now start 20 cycles after en.
    * - V1
      - One doublet_gm at typical: at k = 1.46 the doublet holds a 1 % Gm drop to +-18.4 mV and a single pair of the same units and resistors to +-19.9 mV, while the cells' HBTs alone spread the corner by 1.8 %.
      - high
@@ -174,7 +174,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - New line drivers with the exponential DAC. The stress sequence ends with a wake-up from power-down with en already high.
      - dac_step block testbench; row vce_max on the extracted cell.
-     - V_TAIL settles an eight-code move within 40 ns and V_LOAD in 46 to 59 ns (dac_settling, pending). The DAC now runs with the bias and starts in 237 to 394 ns. vce_max misses at 3.6 V with 1.60 V at typical and 1.72 V at slow_cold, in G3 as the filter starts, and is met at fast_hot (1.356 V) after the comparator repair. Three attempts are recorded in the note on HBT VCE at the filter start. Unmet, on the pending list.
+     - An eight-code move settles within 40 ns on both lines (V_LOAD 25 to 36 ns after the tail DAC's input pair was made smaller), and the DAC starts in 198 to 376 ns. vce_max is met at 3.6 V on the extracted cell at every corner (1.294 V at typical, 1.294 V at slow_cold, 1.376 V at fast_hot) since the cells switch their tails and loads in the drains, the filter starts 20 cycles after en and the buffer connects its bases over 100 ns (fourth attempt in the note on HBT VCE at the filter start). Covered now.
    * - V10
      - An own LU.b and wide-metal script would repeat signoff's drc, which runs the kit's decks with those rules.
      - low
@@ -202,15 +202,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - T4
      - Converter mismatch of 4 + 4 units is 1.3 codes sigma.
      - medium
-     - 16 reference and 8 output units, 0.71 code sigma by calculation, 2.1 codes at 3 sigma.
-     - Not simulated over mismatch samples.
-     - Open.
+     - 16 reference and 8 output units, 0.71 code sigma by calculation, 2.1 codes at 3 sigma. Now 48 and 48 units, with the PTAT core at 4 against 32 units.
+     - dac_law over ten mismatch samples at typical.
+     - Simulated: the code needed spreads by 1.03 codes (sigma) with the PTAT bias drawing too.
    * - T5
      - The fed-forward loads overran the CMFB at low codes at ff, -40 C, 3.6 V (fixed 11 % under-copy of the load reference).
      - high
      - The load reference copies one load unit at its own VSD through a pMOS cascode held near VCM; the fixed trim is gone.
      - dac_law load ratio 0.89 to 1.09 at seven corners; cmfb rows.
-     - Ten mismatch samples at the crossing all calibrated (codes 11 to 18) with no runaway, but the CM phase margin was 44.8 degrees without mismatch and 37.9 to 53.8 with it. The CM compensation caps were enlarged (48.1 degrees without mismatch), and the crossing is now a row of signoff/doublet.toml. The mismatch run was not repeated with the larger caps.
+     - Ten mismatch samples at the crossing all calibrated (codes 11 to 18) with no runaway, but the CM phase margin was 44.8 degrees without mismatch and 37.9 to 53.8 with it. The CM compensation caps were enlarged to 8 x 40 um and the CMFB pair narrowed to one tail unit, and the crossing row of signoff/doublet.toml is met on the extracted cell (47.7 degrees, three attempts in the note on the CM loop phase margin at ff and -40 C). The mismatch run was not repeated with the larger caps.
    * - T6
      - A mean within 0.5 % and a sigma of 1.5 % cannot both hold reliably over ten samples, and the replica's chord error is not budgeted.
      - medium

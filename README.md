@@ -17,68 +17,67 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-The extracted figures come from one run of `.ci/run` on a clean clone of the project (its `signoff run signoff/doublet.toml`), with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. That run ended in SIGNOFF OPEN: every item that failed is on the pending list. The commits after that run change documents and the pending list only. The schematic figures in the second place of a cell come from `signoff sim ... --schematic` of the same testbenches in the previous design pass, where they were run, and the logic rows from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
+The extracted figures come from `signoff run signoff/doublet.toml` of this commit (ended in SIGNOFF OPEN, every failed item on the pending list), with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. The schematic figures after the slash come from `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0` of the same commit, with doublet_gm from its schematic, where they were run. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
 
 | row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| fc_calibrated, corner after calibration (MHz) | 19 to 21 | 20.17 (code 16) / 20.25 (15) | 20.14 (27) / 20.01 (25) | 20.51 (8) / 20.53 (7) | calibration | met |
-| fc_calibrated_2pct (stretch) | 19.6 to 20.4 | 20.17 | 20.14 | 20.51 | calibration | missed at fast_hot by 0.11 MHz |
-| fc_mismatch, ten samples at typical (MHz) | 19 to 21 | 19.87 to 20.98 | | | calibration with mismatch | met (mean 20.40, sigma 1.6 %) |
-| fc_calibrated_fast_low_supply, own row (MHz) | 19 to 21 | | | 20.79 (9) at 3.0 V | calibration | met |
-| fc_calibrated_slow_high_supply, own row (MHz) | 19 to 21 | | 20.15 (26) at 3.6 V | | calibration | met |
-| wakeup_time, pd edge to cal_done with the output within 1 % (us) | at most 2.0 | 1.41 | 1.55 | 1.35 | wakeup | met |
-| function_typical, function_corners, DC gain after wake-up (dB) | -0.5 to 0.5 | -0.21 | -0.21 | -0.21 | wakeup | met |
-| hd3, 30 mV peak at 2 MHz (dBc) | at most -40 | -62.6 / -61.8 | -67.0 / -64.8 | -63.3 / -62.8 | hd3 | met |
-| output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.6 | 77.4 | 99.7 | noise | met |
-| output_noise_schematic (uV) | at most 150 | 86.6 | 78.0 | 101.1 | noise_schematic | met |
-| enabled_current, both supplies (mA) | at most 1.7 | 1.63 | | | supply_on | met |
+| fc_calibrated, corner after calibration (MHz) | 19 to 21 | 20.14 (code 16) / 20.15 (15) | 19.95 (26) / 20.05 (25) | 20.28 (8) / 20.23 (7) | calibration | met |
+| fc_calibrated_2pct (stretch) | 19.6 to 20.4 | 20.14 | 19.95 | 20.28 | calibration | met |
+| fc_mismatch, ten samples at typical (MHz) | 19 to 21 | 19.31 to 20.85 | | | calibration with mismatch | met (mean 20.08, sigma 2.6 %) |
+| fc_calibrated_fast_low_supply, own row (MHz) | 19 to 21 | | | 20.63 (9) at 3.0 V | calibration | met |
+| fc_calibrated_slow_high_supply, own row (MHz) | 19 to 21 | | 19.80 (25) at 3.6 V | | calibration | met |
+| wakeup_time, pd edge to cal_done with the output within 1 % (us) | at most 2.0 | 1.29 | 1.29 | 1.29 | wakeup | met |
+| function_typical, function_corners, DC gain after wake-up (dB) | -0.5 to 0.5 | -0.21 | -0.21 | -0.20 | wakeup | met |
+| hd3, 30 mV peak at 2 MHz (dBc) | at most -40 | -62.6 / -61.8 | -66.1 / -65.1 | -63.1 / -62.5 | hd3 | met |
+| output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.4 | 77.0 | 99.2 | noise | met |
+| output_noise_schematic (uV) | at most 150 | 86.3 | 77.6 | 100.5 | noise_schematic | met |
+| enabled_current, both supplies (mA) | at most 1.7 | 1.65 | | | supply_on | met |
 | powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.69 | supply_off, logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.606 | 1.725 | 1.354 | stress (both supply orders) | not met after three attempts |
-| cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.1 | 66.1 | 51.2 | cmfb, real bias at the code found | met |
-| cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 38.6 (9) at -40 C, 3.6 V | cmfb | not met |
-| cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.1 | 66.1 | 51.2 | cell_cmfb | met |
-| bias_startup, after enable and after a supply ramp (ns) | at most 400 | 147 | 149 | 152 | startup | met |
+| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.294 / 1.335 | 1.294 / 1.333 | 1.376 / 1.374 | stress (both supply orders) | met |
+| cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.0 | 60.7 | 54.1 | cmfb, real bias at the code found | met |
+| cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 47.7 (8) at -40 C, 3.6 V | cmfb | met |
+| cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.0 | 60.7 | 54.1 | cell_cmfb | met |
+| bias_startup, after enable and after a supply ramp (ns) | at most 400 | 148 | 156 | 150 | startup | met |
 | logic_bench, failed checks of 281 | 0 | 0 | | | logic, RTL in Icarus Verilog | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic_reset, RTL in Icarus Verilog | met |
 | model_hd3_agreement, model_hd3_50dbc | within 3 dB, at most -50 dBc | | | | model, not built | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | flow, not built | not built |
 
-The drawn cell passes the kit's DRC decks with no error and matches its schematic in LVS (`signoff run signoff/doublet_gm.toml` in the same CI run, verdict SIGNOFF PASS, 16766 um2). Its emitter resistors sit beside their HBTs in the same common-centroid pattern, and the script states the pattern (layout/doublet_gm.tcl, note in doc).
+The schematic vce_max figures come from `signoff sim benches/blocks.toml stress --corner CORNER --samples 0` before the CM caps went from 8 x 30 to 8 x 40 um.
 
-signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S (note in doc).
+The drawn cell passes the kit's DRC decks with no error and matches its schematic in LVS (`signoff run signoff/doublet_gm.toml` of this commit, verdict SIGNOFF PASS, 16766 um2). Its emitter resistors sit beside their HBTs in the same common-centroid pattern, and the script states the pattern (layout/doublet_gm.tcl, note in doc).
 
-The calibration finds codes 8 to 27 at the corners on the extracted cell, 7 to 25 at the crossings of the supply, temperature and passive corners (schematic), and 12 to 21 over the ten mismatch samples at typical. One code moves the corner by 2.91 % at fast_hot (trim_step block testbench, schematic), the largest step of the calibrated codes. The tail DAC runs with the bias, in standby too, and its drivers carry about 300 uA more while cal is high. hd3, noise and stress were also run at the crossings (doc, crossings note).
+signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc).
+
+Each doublet_gm switches its tails and loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7).
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
-- vce_max is missed in G3 as the filter starts: 1.606 V at typical and 1.725 V at slow_cold (1.72 V at ss, -40 C and 3.6 V). The tails come on within about 10 ns, while the load gates and the CMFB mirror node start from VDDA and lag, so the integrating nodes fall and then overshoot. Three recorded attempts (DAC with the bias, comparator cascode level, and ten trials on the filter start) did not clear it, and the note on HBT VCE at the filter start gives the figures.
-- The CM loop of two cells misses its margin at ff with the fast_hot passives, -40 C and 3.6 V (38.6 degrees at code 9, extracted), a crossing kept as its own row. Larger CM caps raised it on the schematic but not enough on the extracted cell.
+- At ss with wcs passives, 125 C and VDDA 3.0 V, a crossing outside the specification's list, the calibration runs to code 31 and the corner ends at 16.9 MHz (schematic). At high codes the load drain switch drops 0.5 to 0.63 V and the CMFB mirror's output device reaches triode, so node 1 settles 0.6 V under VCM (design review W1).
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
-- The tail DAC settles a move of eight codes within 40 ns on both lines (17 to 25 ns on V_TAIL, 25 to 36 ns on V_LOAD, dac_step block testbench at the three corners, schematic), but a full-scale step with cal low takes up to 75 ns.
-- Under mismatch the code needed at typical spreads by 1.4 codes (sigma, ten dac_law samples), mostly from ptat_bias, so at the extreme corners four codes at each end are not kept.
-- The VDDD monitor releases 344 ns after pd at ss, -40 C and 3.6 V. A VBE-referenced trip released within 64 ns at every corner but stopped the whole circuit's power-down operating point, so it was not taken.
-- The wakeup testbench found no power-down operating point at the crossing of ff with wcs passives at -40 C and 3.0 V, so it gave no figure there.
+- Under mismatch the code needed at typical spreads by -1.4 to +2.2 codes over ten samples, so slow_cold, which calibrates to code 26 on the extracted cell, would keep fewer than four codes at the top.
+- The crossings of the supply, temperature and passive corners were run with the whole circuit before the drain-switched cell (doc, crossings note), and have not been run again with it. The wakeup testbench had found no power-down operating point at ff with wcs passives, -40 C and 3.0 V.
 - There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
 
-The datasheet, the model with its planted fault, the logic's planted fault and the make targets of the measurement code are listed there too. The design notes in doc hold the degeneration trade, the error budget, the fc_mismatch runs, the crossings and the design review.
+The datasheet, the model with its planted fault, the logic's planted fault and the make targets of the measurement code are listed there too. The design notes in doc hold the degeneration trade, the error budget, the fc_mismatch runs, the crossings, the PTAT matching and the design review.
 
 ## CPU time
 
-Each testbench's time below is the wall time of one ngspice run (one thread) in the clean-clone CI run of the results table, with eight to ten runs sharing the eight cores of this machine, so it is close to the CPU time of the run.
+Each testbench's time below is the wall time of one ngspice run (one thread) in the `signoff run signoff/doublet.toml` of the results table, with eight to ten runs sharing the eight cores of this machine, so it is close to the CPU time of the run.
 
 | testbench | runs in a whole sign-off | time of one run |
 |---|---|---|
-| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 216 to 314 s |
-| hd3 | 3 corners | 368 to 430 s |
-| noise, noise_schematic | 3 corners each | 279 to 318 s, 210 to 233 s |
-| cmfb, and cell_cmfb in signoff/doublet_gm.toml | 3 corners and 1 crossing row, 3 corners | 214 to 264 s |
-| wakeup, supply_on | 3 corners, typical | 443 to 481 s, 382 s |
-| supply_off | fast_hot | 225 s |
-| stress (both supply orders, ending with a wake-up from power-down with en high) | 3 corners at 3.6 V | 868 to 881 s |
-| startup, and the planted PTAT fault | 3 corners each | 10 to 11 s |
+| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 213 to 527 s |
+| hd3 | 3 corners | 286 to 297 s |
+| noise, noise_schematic | 3 corners each | 221 to 225 s, 174 to 186 s |
+| cmfb, and cell_cmfb in signoff/doublet_gm.toml | 3 corners and 1 crossing row, 3 corners | 214 to 230 s |
+| wakeup, supply_on | 3 corners, typical | 368 to 385 s, 373 s |
+| supply_off | fast_hot | 191 s |
+| stress (both supply orders, ending with a wake-up from power-down with en high) | 3 corners at 3.6 V | 895 to 953 s |
+| startup, and the planted PTAT fault | 3 corners each | 11 s |
 | logic, logic_reset | once each | under 1 s each |
 
-The simulations add up to about 220 CPU minutes for both configurations. The spec check of signoff/doublet.toml took 1864 s of wall time, and the whole `.ci/run` took 36 minutes on 8 cores, bound at the end by the three stress runs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell) and the wake-up that every command testbench repeats.
+The spec check of signoff/doublet.toml took 2004 s of wall time (33.6 minutes for the whole `signoff run`), and signoff/doublet_gm.toml about 7 minutes more, so a whole `.ci/run` takes about 40 minutes on 8 cores, above the 30 minutes aimed at. The three stress runs, which start last and take about 15 minutes each, bound it. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results.
 
 ## Using it
 

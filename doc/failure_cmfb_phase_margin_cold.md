@@ -48,4 +48,13 @@ The drain switches of the filter start raise the cells' output resistance, and w
 | 8 x 40 um | 20/1 um | 10 | 47.8 | 12.1 |
 | 8 x 30 um | 10/1 um | 9 | 49.4 | 12.5 |
 
-We took 8 x 30 um caps and a CMFB pair of one tail unit each (xmcs, xmcr 10/1 um). The narrower pair lowers the loop gain and the load on cmx, and needs no more area. In the layout the pair sits side by side between two dummies, where it had a common centroid of two units each. The caps grew upward from the same bottom edge. C1, C2 and C_R were made smaller by the caps' extra differential capacitance (C1 halves 41.12 to 40.26 um, C2 halves 27.96 to 26.68 um, C_R 47.81 to 47.07 um).
+We took 8 x 30 um caps and a CMFB pair of one tail unit each (xmcs, xmcr 10/1 um). The narrower pair lowers the loop gain and the load on cmx, and needs no more area. In the layout the pair sits side by side between two dummies, where it had a common centroid of two units each. The caps grew upward from the same bottom edge. C1 and C2 were made smaller by the caps' extra differential capacitance (C1 halves 41.12 to 40.26 um, C2 halves 27.96 to 26.68 um).
+
+On the extracted cell the crossing row then read 44.4 degrees (code 9, `signoff run signoff/doublet.toml`), 5 degrees under the schematic probe, with 56.1, 60.6 and 52.7 degrees at typical, slow_cold and fast_hot.
+
+## Third attempt: 8 x 40 um caps
+
+The caps went to 8 x 40 um, again growing upward from the same bottom edge (DRC and LVS pass), and C1 and C2 were trimmed by the extra differential capacitance (halves 39.76 um and 25.92 um). The extracted cell then holds 47.9 degrees at the crossing (code 9), and 57.3, 61.5 and 54.3 degrees at typical, slow_cold and fast_hot (`signoff run signoff/doublet.toml`, before C_R was re-centred as below).
+
+The same run showed that G5's CM caps do not add to C_R as the filter's caps add to C1 and C2. C_R had been trimmed by G5's extra differential capacitance as well, and every mismatch sample then calibrated about one code higher, with the mean at 20.71 MHz. G5's output chopper swaps its outputs against C_R at mid-window, so the charge on G5's own output capacitance is lost at each swap rather than added to the ramp. C_R is therefore set from the mismatch mean alone (fc_mismatch runs note).
+

@@ -1,6 +1,6 @@
 # HBT VCE at the filter start
 
-The vce_max row (at most 1.5 V on every npn13G2, stress testbench at 3.6 V) was met by the first circuit with 1.476 V. Since the exponential tail DAC and the new comparator it misses. Every run below is `signoff sim signoff/doublet.toml stress --corner CORNER --samples 0`, with doublet_gm extracted and every other block on its schematic.
+The vce_max row (at most 1.5 V on every npn13G2, stress testbench at 3.6 V) was met by the first circuit with 1.476 V. With the exponential tail DAC and the new comparator it was missed, and the fourth attempt below meets it again. Every run below is `signoff sim signoff/doublet.toml stress --corner CORNER --samples 0`, with doublet_gm extracted and every other block on its schematic.
 
 ## What the peaks are
 
@@ -65,3 +65,5 @@ The stress testbench, `signoff sim benches/blocks.toml stress --corner CORNER --
 
 At fast_hot the first runs stopped with a time step too small at the moment the filter turned off. The buffer's slower enable had also slowed the fall of its base switches' gate, so the bases were still on node 2 while the collector node was pulled to vssa. The base switch gate falls fast again (xmndel 2 um) and the run completes.
 
+
+With the 8 x 40 um CM caps of the CM loop note, the extracted cell in `signoff run signoff/doublet.toml` gives 1.294 V at typical and at slow_cold (output buffer follower) and 1.376 V at fast_hot (comparator input), so the row is met at every corner. The crossings were not run again with this cell (crossings note).

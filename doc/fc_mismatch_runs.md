@@ -40,4 +40,10 @@ The filter-start repair (note on HBT VCE at the filter start) moved the load dra
 
 | attempt | what changed, and why | corner frequencies | mean, sigma | outside |
 |---|---|---|---|---|
-| 4 | C_R 46.26 um square, 3.4 % less area, to bring the mean of the five samples above to 20 MHz. | see the README results | see the README results | see the README results |
+| 4 | C_R 46.26 um square, 3.4 % less area, to bring the mean of the five samples above to 20 MHz. | 19.80 to 20.85 MHz, all ten (codes 14 to 18) | 20.23 MHz, 0.43 MHz (2.1 %) | none |
+| 5 | CM caps 8 x 40 um for the CM loop at ff and -40 C, with C1, C2 and C_R trimmed by the caps' differential capacitance (C_R 45.83 um). Not aimed at the spread. | 19.79 to 21.72 MHz (codes 14 to 19) | 20.71 MHz | samples 5, 7 and 9 above 21 MHz |
+| 6 | C_R 45.04 um square, 3.4 % less area than in attempt 5, because G5's CM caps lose charge at the chopper swap and do not add to C_R (note on the CM loop phase margin at ff and -40 C). | 19.31 to 20.85 MHz, all ten (codes 13 to 17) | 20.08 MHz, 0.52 MHz (2.6 %) | none |
+
+Every sample of attempt 4 calibrated exactly one code lower than with C_R at 47.07 um, and most samples of attempt 5 one code higher than in attempt 4. A C_R step of 3.4 % is about 1.6 codes at typical, so the mean moves in steps of a code with the truncation, and ten samples place it only to about a third of a code.
+
+Attempt 6 is the `signoff run signoff/doublet.toml` of the project as committed. The row is met and the mean is within 0.5 % of 20 MHz, but the sigma of 2.6 % misses the 1.5 % aim, against 1.6 % before the drain switches. The corners calibrate to 20.14 MHz (code 16), 19.95 MHz (26) and 20.28 MHz (8). We have not yet split the larger spread between the cells, the rematched bias chain and the draw of ten samples.

@@ -27,16 +27,16 @@ The two dummy HBTs with their resistors and the two dummy nMOS beside the CMFB p
 
 ## Results
 
-All figures come from the extracted cell in signoff/doublet_gm.toml, from one `signoff run signoff/doublet_gm.toml -j 2` (verdict SIGNOFF PASS).
+All figures come from the extracted cell in signoff/doublet_gm.toml, from one `signoff run signoff/doublet_gm.toml` of the committed cell (verdict SIGNOFF PASS).
 
 | check or figure | result |
 |---|---|
 | DRC, kit decks | 0 errors |
 | LVS | match |
 | area | 16766 um2 |
-| wiring capacitance | 763.8 fF |
-| cell_cmfb phase margin, typical (code 11) | 59.8 deg |
-| cell_cmfb phase margin, slow_cold (code 29) | 69.7 deg |
-| cell_cmfb phase margin, fast_hot (code 4) | 52.3 deg |
+| wiring capacitance | 771.2 fF |
+| cell_cmfb phase margin, typical (code 16) | 57.0 deg |
+| cell_cmfb phase margin, slow_cold (code 26) | 60.7 deg |
+| cell_cmfb phase margin, fast_hot (code 8) | 54.1 deg |
 
-The extracted netlist carries the HBTs with nx=1 only, so they are simulated with the kit's default self-heating (selft=1). The cell_cmfb testbench converged at all three corners with it.
+The testbenches simulate signoff's extraction with selft=0 put back on each HBT, as in the schematic (tools/extracted_selft.py).
