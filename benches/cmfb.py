@@ -39,10 +39,22 @@ def bias_lines(code):
     ]
 
 
+def capacitor_sides():
+    """The C1 and C2 halves of the biquad, so that the loop copies in cmfb_loop.inc follow biquad.sp."""
+    text = (whole_circuit.ROOT / "cells" / "biquad.sp").read_text()
+    sides = {}
+    for name in ("xc1a", "xc2a"):
+        found = re.search(rf"^{name} \S+ \S+ cap_cmim w=(\S+) l=\1\b", text, re.MULTILINE)
+        if not found:
+            raise SystemExit(f"cmfb: no square {name} in cells/biquad.sp")
+        sides[name] = found.group(1)
+    return [f".param c1_side={sides['xc1a']} c2_side={sides['xc2a']}"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     code, _ = whole_circuit.wake(folder)
-    body = bias_lines(code) + [f'.include "{CONTROL}"']
+    body = bias_lines(code) + capacitor_sides() + [f'.include "{CONTROL}"']
     log = whole_circuit.simulate(folder, "cmfb", "Common-mode loops at the code found", body)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
     if "pm_deg" not in figures:

@@ -13,10 +13,10 @@ xa1 inp inn a1p a1n as1p as1n vcm vtail vload en enb vdda 0 doublet_gm
 xa2 a2n a2p a1p a1n as1p as1n vcm vtail vload en enb vdda 0 doublet_gm
 xa3 a1p a1n a2p a2n a2p a2n vcm vtail vload en enb vdda 0 doublet_gm
 xa4 a2n a2p a2p a2n a2p a2n vcm vtail vload en enb vdda 0 doublet_gm
-xca1a a1p a1n cap_cmim w=39.76u l=39.76u
-xca1b a1n a1p cap_cmim w=39.76u l=39.76u
-xca2a a2p a2n cap_cmim w=25.92u l=25.92u
-xca2b a2n a2p cap_cmim w=25.92u l=25.92u
+xca1a a1p a1n cap_cmim w={c1_side} l={c1_side}
+xca1b a1n a1p cap_cmim w={c1_side} l={c1_side}
+xca2a a2p a2n cap_cmim w={c2_side} l={c2_side}
+xca2b a2n a2p cap_cmim w={c2_side} l={c2_side}
 cwa1p a1p 0 20f
 cwa1n a1n 0 20f
 cwa2p a2p 0 20f
@@ -34,10 +34,10 @@ xb1 inp inn b1p b1n b1p b1n vcm vtail vload en enb vdda 0 doublet_gm
 xb2 b2n b2p b1p b1n b1p b1n vcm vtail vload en enb vdda 0 doublet_gm
 xb3 b1p b1n b2p b2n bs2p bs2n vcm vtail vload en enb vdda 0 doublet_gm
 xb4 b2n b2p b2p b2n bs2p bs2n vcm vtail vload en enb vdda 0 doublet_gm
-xcb1a b1p b1n cap_cmim w=39.76u l=39.76u
-xcb1b b1n b1p cap_cmim w=39.76u l=39.76u
-xcb2a b2p b2n cap_cmim w=25.92u l=25.92u
-xcb2b b2n b2p cap_cmim w=25.92u l=25.92u
+xcb1a b1p b1n cap_cmim w={c1_side} l={c1_side}
+xcb1b b1n b1p cap_cmim w={c1_side} l={c1_side}
+xcb2a b2p b2n cap_cmim w={c2_side} l={c2_side}
+xcb2b b2n b2p cap_cmim w={c2_side} l={c2_side}
 cwb1p b1p 0 20f
 cwb1n b1n 0 20f
 cwb2p b2p 0 20f

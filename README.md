@@ -77,7 +77,7 @@ Each testbench's time below is the wall time of one ngspice run (one thread) in 
 | startup, and the planted PTAT fault | 3 corners each | 11 s |
 | logic, logic_reset | once each | under 1 s each |
 
-The spec check of signoff/doublet.toml took 2004 s of wall time (33.6 minutes for the whole `signoff run`), and signoff/doublet_gm.toml about 7 minutes more, so a whole `.ci/run` takes about 40 minutes on 8 cores, above the 30 minutes aimed at. The three stress runs, which start last and take about 15 minutes each, bound it. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results.
+The spec check of signoff/doublet.toml took 2004 s of wall time (33.6 minutes for the whole `signoff run`), and signoff/doublet_gm.toml about 7 minutes more, so a whole `.ci/run` takes about 40 minutes on 8 cores, above the 30 minutes aimed at. The three stress runs, which start last and take about 15 minutes each, bound it. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell, for the drawn cell's own configuration) and the wake-up that every command testbench repeats.
 
 ## Using it
 
