@@ -58,7 +58,7 @@ xcsp senp cmx cap_cmim w=6u l=6u ; bypass for the CM loop
 xcsn senn cmx cap_cmim w=6u l=6u
 
 * CMFB
-xmct ct vtail cts vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
+xmct ctd vtail vssa vssa sg13_hv_nmos w=10u l=1u ; tail unit, I_EE/8
 xmcs vdda cmx ct vssa sg13_hv_nmos w=10u l=1u ; tail unit, narrow for CM loop margin at ff and -40 C
 xmcr cd vcm ct vssa sg13_hv_nmos w=10u l=1u
 xmcd cd cd vdda vdda sg13_hv_pmos w=10u l=2u ; load unit, I_EE/16 at balance
@@ -79,7 +79,7 @@ xqcn outn outn outp vssa npn13G2 Nx=1 selft=0
 * integrating nodes fell and overshot until G3 saw 1.6 V.
 xmsa ea en ta vssa sg13_hv_nmos w=10u l=1u ; tail unit, 0.05 to 0.12 V of drop at the calibrated codes
 xmsb eb en tb vssa sg13_hv_nmos w=10u l=1u
-xmsc cts en vssa vssa sg13_hv_nmos w=10u l=1u
+xmsc ct en ctd vssa sg13_hv_nmos w=10u l=1u ; in the drain too, in the source it took 13 % of the CMFB tail at ss and 125 C
 xmsp outp enb dp vdda sg13_hv_pmos w=10u l=0.5u ; 0.27 V of drop at typical, up to 0.55 V at code 31
 xmsn outn enb dn vdda sg13_hv_pmos w=10u l=0.5u
 xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrating node

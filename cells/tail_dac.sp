@@ -171,9 +171,9 @@ xmlsink ns vtref vssa vssa sg13_hv_nmos w=5u l=1u    ; I_EE/16, a quarter of xmt
 xmlscas nx vcg ns vssa sg13_hv_nmos w=6u l=1u        ; holds the sink near the VDS of the tails
 xmlref nd vlref vdda vdda sg13_hv_pmos w=10u l=2u    ; load unit, I_EE/16
 xmlcas nx vcb nd nd sg13_hv_pmos w=20u l=1u          ; own well
-xmlfol vssa nx vlref vlref sg13_hv_pmos w=4u l=1u    ; own well
+xmlfol vssa nx vlref vlref sg13_hv_pmos w=40u l=1u ng=4 ; own well, wide so nx keeps the sink cascode saturated
 xmlfb vlref vpb vdda vdda sg13_hv_pmos w=19u l=4u ng=19 ; 9.5 uA, pays for the 0.5 uA of the vpb start sense
-xcx nx nxc cap_cmim w=12u l=12u                      ; dominant pole of the reference loop
+xcx nx nxc cap_cmim w=8u l=8u                        ; dominant pole of the reference loop
 xrz nxc vssa vssa rppd w=0.5u l=15u                   ; damping zero, a longer one leaves a slow tail
 
 * CASCODE BIAS

@@ -232,15 +232,15 @@ foreach net {outn outp inp inn vssa ea eb} {
 # unit: cell-relative drain and source strips at -0.69 and +0.69, gates at +-5.22
 # D S R D | A B B A C A B B A | W W W, where S and R are the CMFB pair (xmcs, xmcr),
 # D are dummies with every terminal on vssa, C is the pair's tail xmct and W are
-# the enable switches in the drains of A and B and the source of C. Tails A and B
-# have their centroid at C. Every tail gate sits on vtail for good.
-array set ntrack {ta 3.6 ea 3.6 tb 2.7 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9 cts -1.8}
+# the enable switches in the drains of A, B and C. Tails A and B have their
+# centroid at C. Every tail gate sits on vtail for good.
+array set ntrack {ta 3.6 ea 3.6 tb 2.7 eb 2.7 ct 1.8 vssa 0.9 cd 0.0 vdda -0.9 ctd -1.8}
 set tails {
     {vssa vssa vssa dummy} {vdda ct cmx top} {cd ct vcm bottom} {vssa vssa vssa dummy}
     {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
-    {ct cts vtail top}
+    {ctd vssa vtail top}
     {ta vssa vtail top} {tb vssa vtail top} {tb vssa vtail top} {ta vssa vtail top}
-    {ta ea en top} {tb eb en top} {cts vssa en top}
+    {ta ea en top} {tb eb en top} {ct ctd en top}
 }
 set k 0
 foreach unit $tails {
@@ -258,7 +258,7 @@ foreach unit $tails {
     incr k
 }
 proc xtail {k} { return [expr {$::xn0 + $::npitch * $k}] }
-hwire m3 [expr {$yn + $ntrack(ct)}] [expr {$xn0 - 0.69}] [expr {[xtail 8] - 0.69}]
+hwire m3 [expr {$yn + $ntrack(ct)}] [expr {$xn0 - 0.69}] [expr {[xtail 15] - 0.69}]
 foreach net {vdda cd} {
     hwire m3 [expr {$yn + $ntrack($net)}] [expr {$xn0 - 0.69}] $rx($net)
 }
@@ -267,7 +267,7 @@ hwire m3 [expr {$yn + $ntrack(ta)}] [expr {$xn0 - 0.69}] [expr {[xtail 13] - 0.6
 hwire m3 [expr {$yn + $ntrack(ea)}] [expr {[xtail 13] + 0.69}] $rx(ea)
 hwire m3 [expr {$yn + $ntrack(tb)}] [expr {$xn0 - 0.69}] [expr {[xtail 14] - 0.69}]
 hwire m3 [expr {$yn + $ntrack(eb)}] [expr {[xtail 14] + 0.69}] $rx(eb)
-hwire m3 [expr {$yn + $ntrack(cts)}] [expr {[xtail 8] + 0.69}] [expr {[xtail 15] - 0.69}]
+hwire m3 [expr {$yn + $ntrack(ctd)}] [expr {[xtail 8] - 0.69}] [expr {[xtail 15] + 0.69}]
 set ytg [expr {$yn + 5.22}]
 set yvcm [expr {$yn - 5.22}]
 hwire m3 $ytg [xtail 4] [xtail 12]
