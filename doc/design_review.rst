@@ -226,15 +226,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - W1
      - ss MOS with wcs passives at 125 C and VDDA 3.0 V, code 31 (static deck): node 1 settles at 1.05 V against VCM 1.64 V, G1's HBTs saturate and G3's tails fall into triode, and a start from standby ends in the same state. Node 1 sits 146 mV under VCM at code 24 and 263 mV at code 29. The fed-forward loads carry 79 % of I_EE/2 there, and the load drain switch takes 0.5 to 0.63 V, which leaves the CMFB mirror's output device at the edge of triode. The cell before the drain switches sat 150 mV low at the same point without latching.
      - high
-     - Not repaired in this pass. A wider load drain switch (two fingers) would halve its drop.
-     - Calibration at the crossing ss_hot_low_supply_wcs of benches/blocks.toml; a static check of the common mode and of every device's saturation at codes 24 to 31 there.
-     - Open, on the pending list (cm_headroom_hot_wcs).
+     - The operating point showed the cause elsewhere than the switch drop. The CMFB tail was switched in its source and lost 13 to 19 % of its current there, and the load reference's sink cascode was squeezed by the loop node, so every load unit carried 7 % too little at code 31. The CMFB tail is now switched in its drain, and the load reference follower is wider, with its loop capacitor retuned for settling. Node 1 sits 95 mV under VCM at code 31 and nothing saturates. A load switch copy in the reference moved vload by 1 mV and was not kept (note on the common mode at ss, wcs and 125 C).
+     - Static deck at codes 16 to 31 and calibration at the crossing ss_hot_low_supply_wcs of benches/blocks.toml; dac_step at the three corners and ff, -40 C, 3.6 V.
+     - Common mode repaired. The calibration there still ends at code 31 with 21.07 MHz, because the replica reads Gm about 10 % low at 125 C (pending list).
    * - W2
      - The load drain switch drops 0.27 V at typical code 16 and 0.55 V at code 31, and the tail drain switch 0.05 to 0.12 V. The loads keep 0.88 to 1.19 V of VSD against the plan's 1.3 V, and the common emitters fall to 0.51 V at slow_cold, codes 27 and 31.
      - medium
      - The cell's comments give the measured drops. Every tail, load and CMFB device stays saturated at the three corners.
-     - Static decks at the corners (review scratch runs).
-     - Recorded; the repair is that of W1.
+     - Static decks at the corners (review scratch runs), and the static deck of W1 at ss, wcs, 125 C and 3.0 V, where the loads keep 0.18 V above VDSAT at code 31 after the repair of W1.
+     - Recorded. The switch drops are unchanged.
    * - W3
      - At the filter start, typical, 3.6 V, the tails conduct about 15 ns before the load switches. Node 1 falls to 0.90 V, the common emitters of G2 and G3 to 0.13 V, and pin vcm dips from 1.54 to 1.22 V through the nMOS hold switches, whose gates follow the slow enb. At ss, wcs, 125 C, 3.0 V the gap is 25 ns and vcm dips by 0.46 V.
      - medium
@@ -256,9 +256,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - W6
      - Turned off from the state of W1, the nodes jumped to 2.48 V and vcm to 1.92 V for about 200 ns.
      - low
-     - Follows W1.
+     - Follows W1. After its repair the static deck finds no collapsed state at any code there.
      - Stress testbench at that crossing (not run).
-     - Open with W1.
+     - The state it starts from no longer occurs. The turn-off itself was not run again.
    * - W7
      - In standby ea, eb, ct, cts and cd hold their voltage by leakage only, and that charge is dumped at enable.
      - low
