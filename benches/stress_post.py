@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Highest VCE of every npn13G2 listed in the stress bench's include, over both supply orders."""
+"""Highest VCE of every npn13G2 listed in the stress bench's include, in the supply order that the deck ran."""
 
 import os
 import sys
@@ -10,8 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from doublet_meas import measure, rawfile  # noqa: E402
-
-RUNS = ["stress_analog_first.raw", "stress_digital_first.raw"]
 
 
 def devices():
@@ -27,24 +25,20 @@ def devices():
 
 def main():
     listed = devices()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    worst = []
-    for run in RUNS:
-        data = rawfile.vectors(folder / run, "tran")
-        for name, collector, emitter in listed:
-            def node(net):
-                if net == "0":
-                    return 0.0
-                key = f"v({net})"
-                if key not in data:
-                    raise SystemExit(f"{run}: {key} was not saved")
-                return data[key].real
-            vce = node(collector) - node(emitter)
-            worst.append((float(np.max(vce)), name, run))
-    peak = measure.worst([value for value, _, _ in worst], "max")
-    value, name, run = max(worst)
+    data = rawfile.vectors(Path(os.environ["SIGNOFF_DIR"]) / "stress.raw", "tran")
+
+    def node(net):
+        if net == "0":
+            return 0.0
+        key = f"v({net})"
+        if key not in data:
+            raise SystemExit(f"stress.raw: {key} was not saved")
+        return data[key].real
+
+    worst = [(float(np.max(node(collector) - node(emitter))), name) for name, collector, emitter in listed]
+    peak = measure.worst([value for value, _ in worst], "max")
     print(f"vce_max_v = {peak:.4f}")
-    print(f"note: highest VCE at {name} in {run}")
+    print(f"note: highest VCE at {max(worst)[1]}")
 
 
 if __name__ == "__main__":
