@@ -21,7 +21,7 @@ def main():
         ".control",
         whole_circuit.OPERATING_POINT,
         "save v(outp) v(outn)",
-        "tran 0.5n 2.5u 0 0.5n",
+        "tran 0.5n 2.5u 0 2n",
         "write hd3.raw",
         ".endc",
     ]

@@ -21,7 +21,7 @@ rinn inn_drive inn 100
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
-tran 0.2n 3u
+tran 0.2n 3u 0 2n
 write wakeup.raw
 .endc
 .end

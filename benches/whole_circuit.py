@@ -82,6 +82,7 @@ def wake(folder, schematic=False):
     """
     vddd = float(os.environ["SIGNOFF_VDDD"])
     stop = RELEASE + WAKE_LIMIT + 0.3e-6
+    # The breakpoints of the 50 MHz clock set most steps, so a largest step above 2 ns saves no time.
     body = [
         f'.include "{ROOT / "benches/wakeup_common.inc"}"',
         f'.model sar d_cosim simulation="{ROOT / "build/cosim/sar_cosim.so"}"',
@@ -96,7 +97,7 @@ def wake(folder, schematic=False):
         ".control",
         "save v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)",
         f"stop when v(cal_done) > {0.9 * vddd:.4g}",
-        f"tran 0.2n {stop:.4g}",
+        f"tran 0.2n {stop:.4g} 0 2n",
         "write wake.raw",
         ".endc",
     ]
