@@ -55,6 +55,6 @@ coutp outp 0 4p
 coutn outn 0 4p
 
 .control
-tran 0.5n 5.7u 0 2n
+tran 0.5n 5.7u 0 1n
 write stress.raw
 .endc
