@@ -15,16 +15,17 @@ vddd vddd 0 pwl(0 0 {digital_start} 0 {digital_start+400n} {vddd})
 vssd vssd 0 0
 
 * SEQUENCE
-* Power-down to 1.2 us, standby to 1.5 us, wake-up and run at 30 mV to 3.1 us,
-* 300 mV overload to 3.5 us, standby to 3.7 us, power-down with en rising at 3.9 us,
-* then a wake-up from power-down with en already high at 4.1 us, run to the end.
-* Calibration ends 1.3 us after each wake-up and the overload has settled within 100 ns,
-* so each run and the overload last only 300 to 400 ns past those points.
+* Power-down to 1.2 us, standby to 1.5 us, wake-up and run at 30 mV to 3.5 us,
+* 300 mV overload to 4.1 us, standby to 4.3 us, power-down with en rising at 4.5 us,
+* then a wake-up from power-down with en already high at 4.7 us, calibrated by 6.0 us, run to the end.
+* The highest VCE comes 50 ns after en falls at the end of the overload, at a sharp corner whose
+* sampled peak moves by up to 10 mV with the time steps around it. Keep the steps and events up
+* to there unchanged, and shorten only the dwells after it.
 epd pd_source 0 vddd 0 1
-vpdgate pd_gate 0 pwl(0 1 1.2u 1 1.2002u 0 3.7u 0 3.7002u 1 4.1u 1 4.1002u 0)
+vpdgate pd_gate 0 pwl(0 1 1.2u 1 1.2002u 0 4.3u 0 4.3002u 1 4.7u 1 4.7002u 0)
 bpd pd_drive 0 v = v(pd_source) * v(pd_gate)
 rpd pd_drive pd 50
-ven en_drive 0 pwl(0 0 1.5u 0 1.5002u {vddd} 3.5u {vddd} 3.5002u 0 3.9u 0 3.9002u {vddd})
+ven en_drive 0 pwl(0 0 1.5u 0 1.5002u {vddd} 4.1u {vddd} 4.1002u 0 4.5u 0 4.5002u {vddd})
 ren en_drive en 50
 vclk clk_source 0 pulse(0 {vddd} 5n 200p 200p 9.8n 20n)
 rclk clk_source clk 50
@@ -40,8 +41,8 @@ abridge_out [dc4 dc3 dc2 dc1 dc0 dbias dfilt dcal drst dchop dstrobe ddone]
 xdut inp inn outp outn vcm vref pd code4 code3 code2 code1 code0 bias_en filter_en cal_en rst chop strobe
 + cmp supply_ok vdda vssa vddd vddl vssd kutra_doublet
 
-* INPUT: 30 MV, 300 MV FROM 3.1 US, 30 MV AGAIN FROM 3.7 US
-vdiff diff 0 pwl(0 15m 3.1u 15m 3.12u 150m 3.7u 150m 3.72u 15m)
+* INPUT: 30 MV, 300 MV FROM 3.5 US, 30 MV AGAIN FROM 4.3 US
+vdiff diff 0 pwl(0 15m 3.5u 15m 3.52u 150m 4.3u 150m 4.32u 15m)
 binp inp_source 0 v = v(vcm) + v(diff)
 rinp inp_source inp 100
 binn inn_source 0 v = v(vcm) - v(diff)
@@ -55,6 +56,6 @@ coutp outp 0 4p
 coutn outn 0 4p
 
 .control
-tran 0.5n 5.7u 0 1n
+tran 0.5n 6.3u
 write stress.raw
 .endc
