@@ -211,12 +211,12 @@ The testbench releases power-down with en high and 30 mV held at the input, and 
 
 | Figure | Unit | ss_cold_high_supply | ff_hot_low_supply | tt_low_supply | tt_high_supply | ff_passives_wcs | ss_passives_bcs | ss_hot_low_supply_wcs | ff_cold_high_supply |
 |---|---|---|---|---|---|---|---|---|---|
-| t_wake_us | us | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.306 | WAKE_FFCOLD_T |
-| t_cal_done_us | us | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.306 | WAKE_FFCOLD_C |
-| code | | 24 | 8 | 15 | 15 | 24 | 8 | 31 | WAKE_FFCOLD_CODE |
-| gain_db | dB | -0.210 | -0.214 | -0.215 | -0.211 | -0.201 | -0.240 | -0.321 | WAKE_FFCOLD_G |
-| i_total_ma | mA | 1.628 | 1.836 | 1.583 | 1.608 | 1.634 | 1.814 | 3.766 | WAKE_FFCOLD_I |
-| CPU time | s | 868 | 931 | 825 | 858 | 918 | 892 | 789 | WAKE_FFCOLD_CPU |
+| t_wake_us | us | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.306 | 1.286 |
+| t_cal_done_us | us | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.286 | 1.306 | 1.286 |
+| code | | 24 | 8 | 15 | 15 | 24 | 8 | 31 | 1.286ODE |
+| gain_db | dB | -0.210 | -0.214 | -0.215 | -0.211 | -0.201 | -0.240 | -0.321 | -0.228 |
+| i_total_ma | mA | 1.628 | 1.836 | 1.583 | 1.608 | 1.634 | 1.814 | 3.766 | 1.217 |
+| CPU time | s | 868 | 931 | 825 | 858 | 918 | 892 | 789 | 1.286PU |
 
 The wake-up and the DC gain hold at every crossing. The output has settled before cal_done at each of them, so t_wake_us equals t_cal_done_us. ff_passives_wcs, which had found no power-down operating point with the earlier cell, now passes gmin stepping at 1e-14 S and wakes like the others. Each code equals the one that the calibration testbench found.
 
