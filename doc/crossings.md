@@ -221,3 +221,34 @@ The testbench releases power-down with en high and 30 mV held at the input, and 
 The wake-up and the DC gain hold at every crossing. The output has settled before cal_done at each of them, so t_wake_us equals t_cal_done_us. ff_passives_wcs, which had found no power-down operating point with the earlier cell, now passes gmin stepping at 1e-14 S and wakes like the others. Each code equals the one that the calibration testbench found.
 
 The specification gives the enabled current at typical only (1.7 mA). At ss_hot_low_supply_wcs the circuit draws 3.766 mA at code 31, more than twice the other crossings, which is the state at code 31 of design review W1. ff_hot_low_supply (1.836 mA) and ss_passives_bcs (1.814 mA) are above 1.7 mA as well, where the PTAT bias is high. These are recorded for the datasheet.
+
+### Stress (stress)
+
+The stress testbench runs the whole circuit through power-down, standby, wake-up, run, a 300 mV overload and back, once with VDDA ramped first and once with VDDD first, and prints the highest npn13G2 VCE over both runs. It was run at the four crossings with VDDA at 3.6 V. The limit is 1.5 V.
+
+None of the four runs gave vce_max_v. ngspice had not finished after the 30 minutes that signoff allows a run, because each of the two transients takes 15 to 17 minutes at these crossings. The bench in benches/blocks.toml sets no longer time, and the configuration was left as it is. The VDDA-first transient finished and was written in every run, so we took its highest VCE from that file with the device list of stress_post.py. The VDDD-first order is not covered by these figures.
+
+| Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
+|---|---|---|---|---|---|
+| vce_max_v | V | no figure (time-out) | no figure (time-out) | no figure (time-out) | STRESS_FFCOLD_STATUS |
+| VCE, VDDA first only | V | 1.302 | 1.306 | 1.308 | STRESS_FFCOLD_VCE |
+| where | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | STRESS_FFCOLD_WHERE |
+| CPU time | s | 1803 | 1804 | STRESS_SSP_CPU | STRESS_FFCOLD_CPU |
+
+At 4.15 us en has just fallen at the end of the overload, and at 2.17 us the calibration is running. In the VDDA-first order no HBT comes within 0.19 V of the limit. The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply. That start is part of the VDDA-first run, and it now stays under 1.302 V there.
+
+### Filter at the code found (hd3, noise)
+
+hd3 and noise wake the circuit with the logic acting and measure at the code that the calibration finds. hd3 drives 30 mV peak differential at 2 MHz (limit -40 dBc), and noise integrates the differential output noise from 10 kHz to 100 MHz (limit 150 uV). They were started with ss_hot_low_supply_wcs and ff_cold_high_supply, the two crossings that had no whole-circuit figures yet.
+
+| Figure | Unit | ss_hot_low_supply_wcs | ff_cold_high_supply |
+|---|---|---|---|
+| code (hd3) | | 31 | HD3_FFCOLD_CODE |
+| hd3_dbc | dBc | -81.7 | HD3_FFCOLD |
+| hd2_dbc | dBc | -209 | HD2_FFCOLD |
+| CPU time, hd3 | s | 607 | HD3_FFCOLD_CPU |
+| code (noise) | | NOISE_SSHOT_CODE | NOISE_FFCOLD_CODE |
+| vn_out_uv | uV | NOISE_SSHOT | NOISE_FFCOLD |
+| CPU time, noise | s | NOISE_SSHOT_CPU | NOISE_FFCOLD_CPU |
+
+hd2_dbc is only the numerical floor of the symmetric testbench. hd3 and noise were not run at the other six crossings on this circuit.
