@@ -226,16 +226,16 @@ The specification gives the enabled current at typical only (1.7 mA). At ss_hot_
 
 The stress testbench runs the whole circuit through power-down, standby, wake-up, run, a 300 mV overload and back, once with VDDA ramped first and once with VDDD first, and prints the highest npn13G2 VCE over both runs. It was run at the four crossings with VDDA at 3.6 V. The limit is 1.5 V.
 
-None of the four runs gave vce_max_v. ngspice had not finished after the 30 minutes that signoff allows a run, because each of the two transients takes 15 to 17 minutes at these crossings. The bench in benches/blocks.toml sets no longer time, and the configuration was left as it is. The VDDA-first transient finished and was written in every run, so we took its highest VCE from that file with the device list of stress_post.py. The VDDD-first order is not covered by these figures.
+None of the four runs gave vce_max_v. At ss_cold_high_supply, tt_high_supply and ss_passives_bcs ngspice had not finished after the 30 minutes that signoff allows a run, because each of the two transients takes 15 to 17 minutes there. At ff_cold_high_supply the first transient took 18.5 minutes, so the run was stopped 21 minutes in, once that transient was written, since the second could not end within the limit. The bench in benches/blocks.toml sets no longer time, and the configuration was left as it is. The VDDA-first transient finished and was written in every run, so we took its highest VCE from that file with the device list of stress_post.py. The VDDD-first order is not covered by these figures.
 
 | Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
 |---|---|---|---|---|---|
-| vce_max_v | V | no figure (time-out) | no figure (time-out) | no figure (time-out) | STRESS_FFCOLD_STATUS |
-| VCE, VDDA first only | V | 1.302 | 1.306 | 1.308 | STRESS_FFCOLD_VCE |
-| where | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | STRESS_FFCOLD_WHERE |
-| CPU time | s | 1803 | 1804 | STRESS_SSP_CPU | STRESS_FFCOLD_CPU |
+| vce_max_v | V | no figure (time-out) | no figure (time-out) | no figure (time-out) | no figure (stopped) |
+| VCE, VDDA first only | V | 1.302 | 1.306 | 1.308 | 1.343 |
+| where | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | G3 unit (xfilter.x2.xq5), 2.00 us |
+| CPU time | s | 1803 | 1804 | 1803 | 1275 |
 
-At 4.15 us en has just fallen at the end of the overload, and at 2.17 us the calibration is running. In the VDDA-first order no HBT comes within 0.19 V of the limit. The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply. That start is part of the VDDA-first run, and it now stays under 1.302 V there.
+At 4.15 us en has just fallen at the end of the overload, at 2.17 us the calibration is running, and at 2.00 us the filter has just started. In the VDDA-first order no HBT comes within 0.15 V of the limit, and the highest is the filter start at ff_cold_high_supply (1.343 V). The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply. That start is part of the VDDA-first run, and it now stays under 1.302 V there.
 
 ### Filter at the code found (hd3, noise)
 
