@@ -181,7 +181,7 @@ Some margins are small, though no limit is missed:
 - I_EE depends on VDDA. At tt, code 14 gives 196.0 uA at 3.0 V and 203.6 uA at 3.6 V (3.9 %), and code 31 gives 551 and 581 uA. Calibration at wake-up removes the static part, but a VDDA step while the code is held moves the corner by about 1.5 %, since Gm grows as about I_EE^0.39 at typical.
 - The monitor with the nMOS sense transistor released 344 ns after the supply switch closed at ss_cold_high_supply. The divider-referenced monitor releases in 17.4 ns there.
 
-gm_cell runs at the nominal 202 uA. At ss_cold_high_supply and ff_passives_wcs the filter calibrates to nearly twice that current, where the emitter resistor drop raises the VCE of an off unit under overload. These block testbenches do not show that case. The stress testbench covers it at ss_cold_high_supply (Whole circuit at the crossings, below).
+gm_cell runs at the nominal 202 uA. At ss_cold_high_supply and ff_passives_wcs the filter calibrates to nearly twice that current, where the emitter resistor drop raises the VCE of an off unit under overload. These block testbenches do not show that case. The stress testbench covers it in part at ss_cold_high_supply (Whole circuit at the crossings, below).
 
 
 ## Whole circuit at the crossings
@@ -243,13 +243,13 @@ hd3 and noise wake the circuit with the logic acting and measure at the code tha
 
 | Figure | Unit | ss_cold_high_supply | ss_hot_low_supply_wcs | ff_cold_high_supply |
 |---|---|---|---|---|
-| code (hd3) | | SC_HD3_CODE | 31 | 15 |
-| hd3_dbc | dBc | SC_HD3 | -81.7 | -56.8 |
-| hd2_dbc | dBc | SC_HD2 | -209 | -207 |
-| CPU time, hd3 | s | SC_HD3_CPU | 607 | 702 |
-| code (noise) | | SC_N_CODE | 31 | 15 |
-| vn_out_uv | uV | SC_N | 109.5 | 73.4 |
-| CPU time, noise | s | SC_N_CPU | 553 | 513 |
+| code (hd3) | | 24 | 31 | 15 |
+| hd3_dbc | dBc | -64.4 | -81.7 | -56.8 |
+| hd2_dbc | dBc | -217 | -209 | -207 |
+| CPU time, hd3 | s | 708 | 607 | 702 |
+| code (noise) | | 24 | 31 | 15 |
+| vn_out_uv | uV | 75.0 | 109.5 | 73.4 |
+| CPU time, noise | s | 513 | 553 | 513 |
 
 hd2_dbc is only the numerical floor of the symmetric testbench. Both rows hold at every crossing that ran. hd3 and noise were not run on this circuit at ff_hot_low_supply, tt_low_supply, tt_high_supply, ff_passives_wcs and ss_passives_bcs.
 
