@@ -17,45 +17,46 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-The extracted figures come from `signoff run signoff/doublet.toml` of this commit (ended in SIGNOFF OPEN, every failed item on the pending list), with doublet_gm extracted in G1 to G4 and in the replica and every other block on its schematic. The schematic figures after the slash come from `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0` of the same commit, with doublet_gm from its schematic, where they were run. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbench at 3.6 V in each corner.
+The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuits, testbenches and configurations are those of this commit (`signoff run signoff/doublet.toml`, ended in SIGNOFF OPEN with only the model and flow rows failed, every one on the pending list). doublet_gm runs extracted in G1 to G4 and in the replica, and every other block runs on its schematic. output_noise_schematic runs doublet_gm on its schematic too. The schematic figures of the earlier commits after a slash were not run again for this commit, and the crossings note gives the schematic runs at the crossings. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbenches at 3.6 V in each corner.
 
 | row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| fc_calibrated, corner after calibration (MHz) | 19 to 21 | 20.14 (code 16) / 20.15 (15) | 19.95 (26) / 20.05 (25) | 20.28 (8) / 20.23 (7) | calibration | met |
+| fc_calibrated, corner after calibration (MHz) | 19 to 21 | 20.14 (code 16) | 19.95 (26) | 20.28 (8) | calibration | met |
 | fc_calibrated_2pct (stretch) | 19.6 to 20.4 | 20.14 | 19.95 | 20.28 | calibration | met |
-| fc_mismatch, ten samples at typical (MHz) | 19 to 21 | 19.31 to 20.85 | | | calibration with mismatch | met (mean 20.08, sigma 2.6 %) |
+| fc_mismatch, ten samples at typical (MHz) | 19 to 21 | 19.31 to 20.85 | | | calibration with mismatch | met (mean 20.04, sigma 2.6 %) |
 | fc_calibrated_fast_low_supply, own row (MHz) | 19 to 21 | | | 20.63 (9) at 3.0 V | calibration | met |
-| fc_calibrated_slow_high_supply, own row (MHz) | 19 to 21 | | 19.80 (25) at 3.6 V | | calibration | met |
+| fc_calibrated_slow_high_supply, own row (MHz) | 19 to 21 | | 19.80 at 3.6 V | | calibration | met |
 | wakeup_time, pd edge to cal_done with the output within 1 % (us) | at most 2.0 | 1.29 | 1.29 | 1.29 | wakeup | met |
-| function_typical, function_corners, DC gain after wake-up (dB) | -0.5 to 0.5 | -0.21 | -0.21 | -0.20 | wakeup | met |
-| hd3, 30 mV peak at 2 MHz (dBc) | at most -40 | -62.6 / -61.8 | -66.1 / -65.1 | -63.1 / -62.5 | hd3 | met |
-| output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.4 | 77.0 | 99.2 | noise | met |
-| output_noise_schematic (uV) | at most 150 | 86.3 | 77.6 | 100.5 | noise_schematic | met |
-| enabled_current, both supplies (mA) | at most 1.7 | 1.65 | | | supply_on | met |
+| function_typical, function_corners, DC gain after wake-up (dB) | -0.5 to 0.5 | -0.21 | -0.21 | -0.21 | wakeup | met |
+| hd3, 30 mV peak at 2 MHz (dBc) | at most -40 | -62.6 | -66.1 | -63.2 | hd3 | met |
+| output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.4 | 77.3 | 99.3 | noise | met |
+| output_noise_schematic (uV) | at most 150 | 86.3 (15) | 77.9 (25) | 100.6 (7) | noise_schematic | met |
+| enabled_current, both supplies (mA) | at most 1.7 | 1.66 | | | supply_on | met |
 | powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.69 | supply_off, logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V (V) | at most 1.5 | 1.294 / 1.335 | 1.294 / 1.333 | 1.376 / 1.374 | stress (both supply orders) | met |
-| cmfb_phase_margin, two cells on each node (deg) | at least 45 | 57.0 | 60.7 | 54.1 | cmfb, real bias at the code found | met |
-| cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 47.7 (8) at -40 C, 3.6 V | cmfb | met |
-| cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 57.0 | 60.7 | 54.1 | cell_cmfb | met |
+| vce_max, every npn13G2 at 3.6 V, VDDA ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress | met |
+| vce_max_digital_first, own row, VDDD ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress_digital_first | met |
+| cmfb_phase_margin, two cells on each node (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cmfb, real bias at the code found | met |
+| cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 46.6 (8) at -40 C, 3.6 V | cmfb | met |
+| cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cell_cmfb | met |
 | bias_startup, after enable and after a supply ramp (ns) | at most 400 | 148 | 156 | 150 | startup | met |
 | logic_bench, failed checks of 281 | 0 | 0 | | | logic, RTL in Icarus Verilog | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic_reset, RTL in Icarus Verilog | met |
 | model_hd3_agreement, model_hd3_50dbc | within 3 dB, at most -50 dBc | | | | model, not built | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | flow, not built | not built |
 
-The schematic vce_max figures come from `signoff sim benches/blocks.toml stress --corner CORNER --samples 0` before the CM caps went from 8 x 30 to 8 x 40 um.
+The enabled current was 1.65 mA before the CMFB tail and load reference changes and is 1.66 mA now, 2 % under the limit.
 
 The drawn cell passes the kit's DRC decks with no error and matches its schematic in LVS (`signoff run signoff/doublet_gm.toml` of this commit, verdict SIGNOFF PASS, 16766 um2). Its emitter resistors sit beside their HBTs in the same common-centroid pattern, and the script states the pattern (layout/doublet_gm.tcl, note in doc).
 
 signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc).
 
-Each doublet_gm switches its tails and loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7).
+Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C).
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
-- At ss with wcs passives, 125 C and VDDA 3.0 V, a crossing outside the specification's list, the calibration runs to code 31 and the corner ends at 16.9 MHz (schematic). At high codes the load drain switch drops 0.5 to 0.63 V and the CMFB mirror's output device reaches triode, so node 1 settles 0.6 V under VCM (design review W1).
+- At ss with wcs passives, 125 C and VDDA 3.0 V, a legal operating point, the calibration runs to code 31 and the corner ends at 21.07 MHz (schematic). The common mode there is repaired, but the replica reads Gm about 10 % lower than the filter at 125 C, partly because the chopper swap loses more of the ramp when hot. One attempt is recorded.
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
-- Under mismatch the code needed at typical spreads by -1.4 to +2.2 codes over ten samples, so slow_cold, which calibrates to code 26 on the extracted cell, would keep fewer than four codes at the top.
+- Under mismatch the code needed at typical spreads by -1.4 to +2.2 codes over ten samples, so slow_cold, which calibrates to code 26 on the extracted cell, would keep fewer than four codes at the top. Centring the law waits for the replica's tracking at 125 C, because the ss, wcs, 125 C point already runs out of codes at the top.
 - The crossings of the supply, temperature and passive corners were run with the whole circuit before the drain-switched cell (doc, crossings note), and have not been run again with it. The wakeup testbench had found no power-down operating point at ff with wcs passives, -40 C and 3.0 V.
 - There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
 
@@ -63,21 +64,24 @@ The datasheet, the model with its planted fault, the logic's planted fault and t
 
 ## CPU time
 
-Each testbench's time below is the wall time of one ngspice run (one thread) in the `signoff run signoff/doublet.toml` of the results table, with eight to ten runs sharing the eight cores of this machine, so it is close to the CPU time of the run.
+The clean-clone `.ci/run` of commit 62f6f9d took 78.4 minutes of wall time and 388 minutes of user time on the eight cores of this machine. During its first 45 minutes three to five other ngspice runs shared the cores with it. Each testbench's time below is the span of its run folder in that run (first file to last), with eight to thirteen runs sharing the cores, so the CPU time of a run is about 0.7 to 0.9 of it. This machine ran the same decks 2 to 2.4 times slower than in the runs of the earlier commits, so the times are not comparable with the earlier table.
 
 | testbench | runs in a whole sign-off | time of one run |
 |---|---|---|
-| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 213 to 527 s |
-| hd3 | 3 corners | 286 to 297 s |
-| noise, noise_schematic | 3 corners each | 221 to 225 s, 174 to 186 s |
-| cmfb, and cell_cmfb in signoff/doublet_gm.toml | 3 corners and 1 crossing row, 3 corners | 214 to 230 s |
-| wakeup, supply_on | 3 corners, typical | 368 to 385 s, 373 s |
-| supply_off | fast_hot | 191 s |
-| stress (both supply orders, ending with a wake-up from power-down with en high) | 3 corners at 3.6 V | 895 to 953 s |
-| startup, and the planted PTAT fault | 3 corners each | 11 s |
+| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 426 to 734 s |
+| hd3 | 3 corners | 702 to 767 s |
+| noise, noise_schematic | 3 corners each | 638 to 692 s, 505 to 520 s |
+| cmfb | 3 corners and 1 crossing row | 412 to 581 s |
+| cell_cmfb in signoff/doublet_gm.toml | 3 corners | 255 s for the spec check |
+| wakeup | 3 corners | 967 to 1015 s |
+| supply_on, own deck that stops 800 ns after cal_done | typical | 702 s |
+| supply_off | fast_hot | 692 s |
+| stress, VDDA ramped first | 3 corners at 3.6 V | 1520 to 1576 s |
+| stress_digital_first, VDDD ramped first | 3 corners at 3.6 V | 1134 to 1256 s |
+| startup, and the planted PTAT fault | 3 corners each | 40 to 51 s |
 | logic, logic_reset | once each | under 1 s each |
 
-The spec check of signoff/doublet.toml took 2004 s of wall time (33.6 minutes for the whole `signoff run`), and signoff/doublet_gm.toml about 7 minutes more, so a whole `.ci/run` takes about 40 minutes on 8 cores, above the 30 minutes aimed at. The three stress runs, which start last and take about 15 minutes each, bound it. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results. The largest repeats are supply_on (the wakeup deck again at typical), cell_cmfb (the cmfb command again, on the same extracted cell, for the drawn cell's own configuration) and the wake-up that every command testbench repeats.
+The spec check of signoff/doublet.toml took 4381 s. Splitting stress into its two supply orders lets the two halves run in parallel, and the whole-circuit transients take steps of up to 2 ns where the clock edges allow, which cut the time points of a wake-up by about half with the same codes, corners, wake times, gain and HD3 (stress keeps its 0.5 ns step, note on the stress testbench's time step). A whole `.ci/run` is still far above the 30 minutes aimed at on 8 cores, and on a 2-core machine it would not fit CI's 120 minutes. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results, and cell_cmfb runs the cmfb command again on the same extracted cell for the drawn cell's own configuration.
 
 ## Using it
 

@@ -220,7 +220,7 @@ The testbench releases power-down with en high and 30 mV held at the input, and 
 
 The wake-up and the DC gain hold at every crossing. The output has settled before cal_done at each of them, so t_wake_us equals t_cal_done_us. ff_passives_wcs, which had found no power-down operating point with the earlier cell, now passes gmin stepping at 1e-14 S and wakes like the others. Each code equals the one that the calibration testbench found.
 
-The specification gives the enabled current at typical only (1.7 mA). At ss_hot_low_supply_wcs the circuit draws 3.766 mA at code 31, more than twice the other crossings. Its operating point at code 31 is described in design review W1, and these runs do not show where the extra current goes. ff_hot_low_supply (1.836 mA) and ss_passives_bcs (1.814 mA) are above 1.7 mA as well, where the PTAT bias is high. These are recorded for the datasheet.
+The specification gives the enabled current at typical only (1.7 mA). At ss_hot_low_supply_wcs the circuit draws 3.766 mA at code 31, more than twice the other crossings. At code 31 every tail unit there carries 78.6 uA (operating point of the cm_static circuit), so each of the four filter cells draws 0.63 mA and the filter alone about 2.5 mA. ff_hot_low_supply (1.836 mA) and ss_passives_bcs (1.814 mA) are above 1.7 mA as well, where the PTAT bias is high. These are recorded for the datasheet.
 
 ### Stress (stress)
 
