@@ -50,14 +50,14 @@ The drawn cell passes the kit's DRC decks with no error and matches its schemati
 
 signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc).
 
-Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C).
+Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C). The whole circuit was run again at the eight crossings of the supply, temperature and passive corners (calibration, wakeup, hd3 and noise at all eight, both stress orders at the four with VDDA at 3.6 V, schematic, crossings note), and every figure there meets its limit except the calibration at ss, wcs, 125 C and 3.0 V.
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
 - At ss with wcs passives, 125 C and VDDA 3.0 V, a legal operating point, the calibration runs to code 31 and the corner ends at 21.07 MHz (schematic). The common mode there is repaired, but the replica reads Gm about 10 % lower than the filter at 125 C, partly because the chopper swap loses more of the ramp when hot. One attempt is recorded.
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
 - Under mismatch the code needed at typical spreads by -1.4 to +2.2 codes over ten samples, so slow_cold, which calibrates to code 26 on the extracted cell, would keep fewer than four codes at the top. Centring the law waits for the replica's tracking at 125 C, because the ss, wcs, 125 C point already runs out of codes at the top.
-- The crossings of the supply, temperature and passive corners were run with the whole circuit before the drain-switched cell (doc, crossings note), and have not been run again with it. The wakeup testbench had found no power-down operating point at ff with wcs passives, -40 C and 3.0 V.
+- A whole `.ci/run` took 388 minutes of user time and 78 minutes of wall time on 8 cores, far above the 150 minutes of CPU time it must fit on a 2-core machine (CPU time, below).
 - There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
 
 The datasheet, the model with its planted fault, the logic's planted fault and the make targets of the measurement code are listed there too. The design notes in doc hold the degeneration trade, the error budget, the fc_mismatch runs, the crossings, the PTAT matching and the design review.

@@ -222,41 +222,38 @@ The wake-up and the DC gain hold at every crossing. The output has settled befor
 
 The specification gives the enabled current at typical only (1.7 mA). At ss_hot_low_supply_wcs the circuit draws 3.766 mA at code 31, more than twice the other crossings. At code 31 every tail unit there carries 78.6 uA (operating point of the cm_static circuit), so each of the four filter cells draws 0.63 mA and the filter alone about 2.5 mA. ff_hot_low_supply (1.836 mA) and ss_passives_bcs (1.814 mA) are above 1.7 mA as well, where the PTAT bias is high. These are recorded for the datasheet.
 
-### Stress (stress)
+### Stress (stress, stress_digital_first)
 
-The stress testbench runs the whole circuit through power-down, standby, wake-up, run, a 300 mV overload and back, once with VDDA ramped first and once with VDDD first, and prints the highest npn13G2 VCE over both runs. It was run at the four crossings with VDDA at 3.6 V. The limit is 1.5 V.
+The stress testbench runs the whole circuit through power-down, standby, wake-up, run, a 300 mV overload and back, and prints the highest npn13G2 VCE. stress ramps VDDA first and stress_digital_first ramps VDDD first. They were run at the four crossings with VDDA at 3.6 V. The limit is 1.5 V.
 
-None of the four runs gave vce_max_v. At ss_cold_high_supply, tt_high_supply and ss_passives_bcs ngspice had not finished after the 30 minutes that signoff allows a run, because each of the two transients takes 15 to 17 minutes there. At ff_cold_high_supply the first transient took 18.5 minutes, so the run was stopped 21 minutes in, once that transient was written, since the second could not end within the limit. The bench in benches/blocks.toml sets no longer time, and the configuration was left as it is. The VDDA-first transient finished and was written in every run, so we took its highest VCE from that file with the device list of stress_post.py. The VDDD-first order is not covered by these figures.
+The VDDA-first figures come from the earlier stress deck, which ran both supply orders in one run. That run did not end within the 30 minutes that signoff allowed it at any of these crossings (it was stopped at ff_cold_high_supply once the first transient was written), so the highest VCE was taken from the VDDA-first raw file with the device list of stress_post.py. The VDDD-first figures come from stress_digital_first, with the same sequence up to the end of the overload and a shorter standby and last run after it (note on the stress testbench's time step).
 
 | Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
 |---|---|---|---|---|---|
-| vce_max_v | V | no figure (time-out) | no figure (time-out) | no figure (time-out) | no figure (stopped) |
-| VCE, VDDA first only | V | 1.302 | 1.306 | 1.308 | 1.343 |
-| where | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | G3 unit (xfilter.x2.xq5), 2.00 us |
-| CPU time | s | 1803 | 1804 | 1803 | 1275 |
+| VCE, VDDA first | V | 1.302 | 1.306 | 1.308 | 1.343 |
+| where, VDDA first | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | G3 unit (xfilter.x2.xq5), 2.00 us |
+| vce_max_v, VDDD first (stress_digital_first) | V | 1.302 | 1.306 | 1.308 | 1.345 |
+| CPU time, VDDA first (stopped run) | s | 1803 | 1804 | 1803 | 1275 |
+| CPU time, VDDD first | s | 921 | 760 | 720 | 927 |
 
-At 4.15 us en has just fallen at the end of the overload, at 2.17 us the calibration is running, and at 2.00 us the filter has just started. In the VDDA-first order no HBT comes within 0.15 V of the limit, and the highest is the filter start at ff_cold_high_supply (1.343 V). The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply. That start is part of the VDDA-first run, and it now stays under 1.302 V there.
+At 4.15 us en has just fallen at the end of the overload, at 2.17 us the calibration is running, and at 2.00 us the filter has just started. No HBT comes within 0.15 V of the limit in either order, and the highest is the filter start at ff_cold_high_supply. The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply.
 
 ### Filter at the code found (hd3, noise)
 
-hd3 and noise wake the circuit with the logic acting and measure at the code that the calibration finds. hd3 drives 30 mV peak differential at 2 MHz (limit -40 dBc), and noise integrates the differential output noise from 10 kHz to 100 MHz (limit 150 uV). They were run first at ss_hot_low_supply_wcs and ff_cold_high_supply, the two crossings that had no whole-circuit figures yet, and then at ss_cold_high_supply.
+hd3 and noise wake the circuit with the logic acting and measure at the code that the calibration finds. hd3 drives 30 mV peak differential at 2 MHz (limit -40 dBc), and noise integrates the differential output noise from 10 kHz to 100 MHz (limit 150 uV). The runs at ss_cold_high_supply, ss_hot_low_supply_wcs and ff_cold_high_supply shared the cores with up to ten other runs, and the others with up to seven, which explains most of the spread in CPU time.
 
-| Figure | Unit | ss_cold_high_supply | ss_hot_low_supply_wcs | ff_cold_high_supply |
-|---|---|---|---|---|
-| code (hd3) | | 24 | 31 | 15 |
-| hd3_dbc | dBc | -64.4 | -81.7 | -56.8 |
-| hd2_dbc | dBc | -217 | -209 | -207 |
-| CPU time, hd3 | s | 708 | 607 | 702 |
-| code (noise) | | 24 | 31 | 15 |
-| vn_out_uv | uV | 75.0 | 109.5 | 73.4 |
-| CPU time, noise | s | 513 | 553 | 513 |
+| Figure | Unit | ss_cold_high_supply | ff_hot_low_supply | tt_low_supply | tt_high_supply | ff_passives_wcs | ss_passives_bcs | ss_hot_low_supply_wcs | ff_cold_high_supply |
+|---|---|---|---|---|---|---|---|---|---|
+| code | | 24 | 8 | 15 | 15 | 24 | 8 | 31 | 15 |
+| hd3_dbc | dBc | -64.4 | -63.1 | -61.6 | -61.9 | -64.4 | -62.8 | -81.7 | -56.8 |
+| vn_out_uv | uV | 75.0 | 105.5 | 88.8 | 85.3 | 75.4 | 102.6 | 109.5 | 73.4 |
+| CPU time, hd3 | s | 708 | 298 | 271 | 339 | 352 | 314 | 607 | 702 |
+| CPU time, noise | s | 513 | 256 | 360 | 244 | 309 | 347 | 553 | 513 |
 
-hd2_dbc is only the numerical floor of the symmetric testbench. Both rows hold at every crossing that ran. hd3 and noise were not run on this circuit at ff_hot_low_supply, tt_low_supply, tt_high_supply, ff_passives_wcs and ss_passives_bcs.
+hd2_dbc (not in the table) is only the numerical floor of the symmetric testbench, under -200 dBc at every crossing. Both rows hold at every crossing.
 
-### Misses and runs without a figure
+### Misses
 
-- calibration, ss_hot_low_supply_wcs: fc_mhz = 21.07 MHz at code 31, above the 21 MHz limit.
-- stress, all four 3.6 V crossings: no vce_max_v, because the run did not end within signoff's 30 minutes (stopped at ff_cold_high_supply for the same reason). The VDDA-first figures stay under 1.5 V.
-- hd3 and noise: not run at five crossings (above).
+- calibration, ss_hot_low_supply_wcs: fc_mhz = 21.07 MHz at code 31, above the 21 MHz limit (note on the common mode at ss, wcs and 125 C).
 
 Every other figure meets its limit. The wakeup testbench at ff_passives_wcs, which earlier found no power-down operating point, ran and passed.
