@@ -79,7 +79,7 @@ xqcn outn outn outp vssa npn13G2 Nx=1 selft=0
 * integrating nodes fell and overshot until G3 saw 1.6 V.
 xmsa ea en ta vssa sg13_hv_nmos w=10u l=1u ; tail unit, 0.05 to 0.12 V of drop at the calibrated codes
 xmsb eb en tb vssa sg13_hv_nmos w=10u l=1u
-xmsc ct en ctd vssa sg13_hv_nmos w=10u l=1u ; in the drain too, in the source it took 13 % of the CMFB tail at ss and 125 C
+xmsc ct en ctd vssa sg13_hv_nmos w=10u l=1u ; in the drain too, in the source it took 13 to 18 % of the CMFB tail at ss and 125 C
 xmsp outp enb dp vdda sg13_hv_pmos w=10u l=0.5u ; 0.27 V of drop at typical, up to 0.55 V at code 31
 xmsn outn enb dn vdda sg13_hv_pmos w=10u l=0.5u
 xmonp outp enb vcm vssa sg13_hv_nmos w=1u l=0.5u ; small, it loads the integrating node
