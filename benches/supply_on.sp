@@ -3,7 +3,8 @@ Current from both supplies once calibrated, after a wake-up from power-down with
 .include cells/replica.sp
 .include cells/kutra_doublet.sp
 .include benches/wakeup_common.inc
-.include benches/wakeup_held_input.inc
+.include benches/wakeup_release.inc
+.include benches/held_input.inc
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 .csparam done_level={vddd/2}
 

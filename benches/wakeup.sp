@@ -3,7 +3,8 @@ Wake-up from power-down with 30 mV held at the input, whole circuit with the log
 .include cells/replica.sp
 .include cells/kutra_doublet.sp
 .include benches/wakeup_common.inc
-.include benches/wakeup_held_input.inc
+.include benches/wakeup_release.inc
+.include benches/held_input.inc
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
 .control
