@@ -14,7 +14,7 @@ rpd pd_source pd 50
 ven en_source 0 {vddd}
 ren en_source en 50
 
-.save v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.ben) v(xdut.bhold)
 .control
 tran 0.2n 2.3u 0 2n
 write power_down_run.raw

@@ -42,7 +42,7 @@ def main():
             raise SystemExit(f"{args.raw}: {key} was not saved")
         return data[key].real
 
-    # A pd edge from run: cal_done must have risen before it.
+    # A pd edge from run: cal_done must have risen before it. The bias hold runs from ben to bhold.
     if args.pd_edge is not None:
         half = float(os.environ["SIGNOFF_VDDD"]) / 2
         before = time < args.pd_edge
@@ -50,7 +50,10 @@ def main():
             raise SystemExit(f"cal_done did not rise before the pd edge at {args.pd_edge * 1e6:.3g} us")
         last = np.nonzero(before)[0][-1]
         code = sum((1 << bit) for bit in range(5) if node(f"code{bit}")[last] > half)
+        level = float(os.environ["SIGNOFF_VDD"]) / 2
+        falls = [measure.crossing(time, node(net), level, args.pd_edge, "fall") for net in ("xdut.ben", "xdut.bhold")]
         print(f"code = {code}")
+        print(f"bias_hold_ns = {(falls[1] - falls[0]) * 1e9:.2f}")
 
     worst = []
     for name, collector, emitter in listed:

@@ -40,9 +40,9 @@ xustr strd stra stran vok vdda vddl vssa level_up
 * BIAS, COMMON MODE AND TRIM
 * The tail DAC runs with the bias, in standby too, so V_TAIL and V_LOAD have settled before the filter
 * and the replica start. Each cell switches its own gate lines, so a live line lifts no idle cell.
-xptat ben itail icm ibuf icmp vdda vssa ptat_bias
-xcm ben icm vcm vdda vssa cm_ref
-xdac b0 b1 b2 b3 b4 cen ben itail vtail vload vdda vssa tail_dac
+xptat bhold itail icm ibuf icmp vdda vssa ptat_bias
+xcm bhold icm vcm vdda vssa cm_ref
+xdac b0 b1 b2 b3 b4 cen bhold itail vtail vload vdda vssa tail_dac
 
 * SIGNAL PATH
 * The loads' drain switches get a slow falling enb, so they close after the tails' switches and
@@ -60,4 +60,20 @@ xcmp rampp rampn thp thn rsta stra cen cmpa icmp vdda vssa comparator
 cwvtail vtail vssa 100f
 cwvload vload vssa 100f
 cwvcm vcm vssa 100f
+
+* BIAS HOLD
+* pd resets bias_en and filter_en together, and fen, with its many gates, falls last. The bias is
+* therefore held for 34 to 77 ns at 3.6 V after ben falls, so the filter is off with its nodes on
+* VCM before V_TAIL, V_LOAD and VCM go. The hold node falls through a weak nMOS, which rests low in
+* power-down and through a supply ramp. A weak pull-up there lost the node to gmin stepping. Placed
+* last, so the mismatch draws of every device above stay as they were.
+xpib benb ben vdda vdda sg13_hv_pmos w=1u l=0.5u
+xnib benb ben vssa vssa sg13_hv_nmos w=0.5u l=0.5u
+xpdl bdel benb vdda vdda sg13_hv_pmos w=2u l=0.5u
+xndl bdel benb vssa vssa sg13_hv_nmos w=0.3u l=30u ; weak, sets the hold with xcdl
+xcdl bdel vssa cap_cmim w=7u l=7u
+xpo1 bdelb bdel vdda vdda sg13_hv_pmos w=1u l=0.5u
+xno1 bdelb bdel vssa vssa sg13_hv_nmos w=0.5u l=0.5u
+xpbh bhold bdelb vdda vdda sg13_hv_pmos w=2u l=0.5u ; drives the enables of three blocks
+xnbh bhold bdelb vssa vssa sg13_hv_nmos w=1u l=0.5u
 .ends kutra_doublet

@@ -112,3 +112,27 @@ def test_unsettled_record_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.settling_time(time, time.copy() * (1 + 0.1 * (np.arange(101) % 2)), 0.0, 0.01)
+
+
+# CROSSINGS
+
+def pulse():
+    time = np.linspace(0, 100e-9, 1001)
+    return time, np.interp(time, [0, 20e-9, 30e-9, 60e-9, 70e-9], [0, 0, 1, 1, 0])
+
+
+def test_crossing_of_each_edge():
+    time, signal = pulse()
+    assert measure.crossing(time, signal, 0.5, 0.0, "rise") == pytest.approx(25e-9, rel=1e-6)
+    assert measure.crossing(time, signal, 0.5, 0.0, "fall") == pytest.approx(65e-9, rel=1e-6)
+    assert measure.crossing(time, signal, 0.2, 40e-9, "fall") == pytest.approx(68e-9, rel=1e-6)
+
+
+def test_crossing_that_never_comes_fails():
+    time, signal = pulse()
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 0.5, 70e-9, "fall")
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 1.5, 0.0, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 0.5, 0.0, "edge")

@@ -96,3 +96,22 @@ def settling_time(time, signal, start, tolerance, tail=0.05):
     if window[last]:
         raise MeasureError("signal has not settled by the end of the record")
     return time[last + 1] - start
+
+
+def crossing(time, signal, level, after, edge):
+    """First time after 'after' at which signal crosses level on the given edge ('rise' or 'fall'), interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("record too short or mismatched")
+    if edge == "rise":
+        hits = np.nonzero((signal[:-1] < level) & (signal[1:] >= level) & (time[:-1] >= after))[0]
+    elif edge == "fall":
+        hits = np.nonzero((signal[:-1] > level) & (signal[1:] <= level) & (time[:-1] >= after))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    if hits.size == 0:
+        raise MeasureError(f"no {edge} through {level:g} after {after:g}")
+    first = hits[0]
+    share = (level - signal[first]) / (signal[first + 1] - signal[first])
+    return time[first] + share * (time[first + 1] - time[first])

@@ -17,7 +17,7 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuits, testbenches and configurations are those of this commit (`signoff run signoff/doublet.toml`, ended in SIGNOFF OPEN with only the model and flow rows failed, every one on the pending list). doublet_gm runs extracted in G1 to G4 and in the replica, and every other block runs on its schematic. output_noise_schematic runs doublet_gm on its schematic too. The schematic figures of the earlier commits after a slash were not run again for this commit, and the crossings note gives the schematic runs at the crossings. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbenches at 3.6 V in each corner.
+The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuits, testbenches and configurations differ from this commit's in the bias hold of kutra_doublet, the power_down_run testbench and the integration method (`signoff run signoff/doublet.toml`, ended in SIGNOFF OPEN with only the model and flow rows failed, every one on the pending list). doublet_gm runs extracted in G1 to G4 and in the replica, and every other block runs on its schematic. output_noise_schematic runs doublet_gm on its schematic too. The schematic figures of the earlier commits after a slash were not run again for this commit, and the crossings note gives the schematic runs at the crossings. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbenches at 3.6 V in each corner. They were made with trapezoidal integration and without the bias hold, and have not been run again since. The power_down_run rows come from `signoff sim signoff/doublet.toml power_down_run --corner CORNER --at vdd=3.6` of this commit, with Gear integration (note on a power-down from run).
 
 | row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,8 @@ The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuit
 | powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.69 | supply_off, logic on standard-cell transistors | met |
 | vce_max, every npn13G2 at 3.6 V, VDDA ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress | met |
 | vce_max_digital_first, own row, VDDD ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress_digital_first | met |
+| vce_max_power_down_run, pd raised in run with en high, at 3.6 V (V) | at most 1.5 | 1.203 | 1.172 | 1.350 | power_down_run (signoff sim of this commit) | met |
+| vce_max_power_down_run_slow_hot, own row (V) | at most 1.5 | | 1.344 at 125 C, 3.6 V | | power_down_run (signoff sim of this commit) | met |
 | cmfb_phase_margin, two cells on each node (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cmfb, real bias at the code found | met |
 | cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 46.6 (8) at -40 C, 3.6 V | cmfb | met |
 | cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cell_cmfb | met |
@@ -48,9 +50,9 @@ The enabled current was 1.65 mA before the CMFB tail and load reference changes 
 
 The drawn cell passes the kit's DRC decks with no error and matches its schematic in LVS (`signoff run signoff/doublet_gm.toml` of this commit, verdict SIGNOFF PASS, 16766 um2). Its emitter resistors sit beside their HBTs in the same common-centroid pattern, and the script states the pattern (layout/doublet_gm.tcl, note in doc).
 
-signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc).
+signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc). Every transient uses Gear integration, because the trapezoidal rule stopped whole-circuit transients with a time step too small in the PTAT core as the comparator latch fired.
 
-Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C). The whole circuit was run again at the eight crossings of the supply, temperature and passive corners (calibration, wakeup, hd3 and noise at all eight, both stress orders at the four with VDDA at 3.6 V, schematic, crossings note), and every figure there meets its limit except the calibration at ss, wcs, 125 C and 3.0 V.
+Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). When pd rises in run, the controller drops bias_en and filter_en together, and the IP holds the bias, VCM and the gate lines for 34 to 77 ns after bias_en falls, so the filter is off with its nodes on VCM before they go (note on a power-down from run). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C). The whole circuit was run again at the eight crossings of the supply, temperature and passive corners (calibration, wakeup, hd3 and noise at all eight, both stress orders at the four with VDDA at 3.6 V, schematic, crossings note), and every figure there meets its limit except the calibration at ss, wcs, 125 C and 3.0 V.
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 

@@ -231,12 +231,24 @@ The VDDA-first figures come from the earlier stress deck, which ran both supply 
 | Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
 |---|---|---|---|---|---|
 | VCE, VDDA first | V | 1.302 | 1.306 | 1.308 | 1.343 |
-| where, VDDA first | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | G3 unit (xfilter.x2.xq5), 2.00 us |
+| where, VDDA first | | out_buffer xqn1 and xqn2, 4.15 us | out_buffer xqn1 and xqn2, 4.15 us | comparator xq2, 2.17 us | G2 unit (xfilter.x2.xq5), 2.00 us |
 | vce_max_v, VDDD first (stress_digital_first) | V | 1.302 | 1.306 | 1.308 | 1.345 |
 | CPU time, VDDA first (stopped run) | s | 1803 | 1804 | 1803 | 1275 |
 | CPU time, VDDD first | s | 921 | 760 | 720 | 927 |
 
 At 4.15 us en has just fallen at the end of the overload, at 2.17 us the calibration is running, and at 2.00 us the filter has just started. No HBT comes within 0.15 V of the limit in either order, and the highest is the filter start at ff_cold_high_supply. The earlier cell peaked at 1.722 V in a G3 unit as the filter started at ss_cold_high_supply.
+
+### Power-down from run (power_down_run)
+
+power_down_run wakes the circuit from power-down with en high, runs at the code found with 30 mV held and raises pd at 1.8 us with en still high. It was run at the four crossings with VDDA at 3.6 V once the bias hold and gear integration were in (note on a power-down from run). The limit is 1.5 V.
+
+| Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
+|---|---|---|---|---|---|
+| code | | 24 | 15 | 8 | 15 |
+| bias_hold_ns | ns | 45.7 | 48.5 | 65.3 | 33.9 |
+| vce_max_v | V | 1.175 | 1.206 | 1.309 | 1.342 |
+| where | | out_buffer xqn2, 4.9 ns after the pd edge | comparator xq2, 0.83 us | comparator xq2, 0.83 us | G2 unit (xfilter.x2.xq5), 0.66 us |
+| CPU time | s | 278 | 267 | 254 | 276 |
 
 ### Filter at the code found (hd3, noise)
 
