@@ -4,7 +4,7 @@
 * LOGIC SUPPLY SWITCH
 * The controller's flops leak about 70 nA each at ff and 125 C, so the whole VDDD side of the IP and the
 * controller (on vddl) are switched off in power-down. The monitor watches vddl, so the controller stays in
-* reset until its own supply is valid again.
+* reset until vddl is above about a quarter of VDDA again (VDDA is not checked).
 xheader vddl pd vddd vddd sg13_hv_pmos w=120u l=0.45u ng=12   ; thick oxide, off leakage in pA
 xdecap vddl vssd cap_cmim w=36u l=36u                          ; 2 pF, the controller's switching charge
 

@@ -52,7 +52,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R7
      - VDDA first at 3.6 V: up-shifters come up in random states.
      - medium
-     - The VDDD monitor forces every up-shifter to its power-down value until VDDD is valid.
+     - The VDDD monitor forces every up-shifter to its power-down value until VDDD is above about a quarter of VDDA (VDDA is not checked).
      - Stress testbench with both supply orders; start-up testbench after a supply ramp.
      - Covered now.
    * - R8
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N1
      - powerdown_current at fast_hot: each flop of the kit's library leaks about 70 nA at ff, 1.32 V and 125 C, so the 31 flops of the controller alone draw over 2 uA. The first run read 4.3 uA.
      - high
-     - A thick-oxide pMOS switch in the IP feeds the controller, the interface buffers and the VDDD side of the shifters from vddl, and is opened by pd. The monitor watches vddl, so the controller is held in reset until its own supply is valid.
+     - A thick-oxide pMOS switch in the IP feeds the controller, the interface buffers and the VDDD side of the shifters from vddl, and is opened by pd. The monitor watches vddl, so the controller is held in reset until vddl is above about a quarter of VDDA (VDDA is not checked).
      - Row powerdown_current.
      - Covered now.
    * - N2

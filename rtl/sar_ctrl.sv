@@ -7,7 +7,7 @@ module sar_ctrl #(
     input  logic       clk,
     input  logic       pd,        // power-down, asynchronous
     input  logic       en,
-    input  logic       supply_ok, // both supplies valid, from the VDDD monitor
+    input  logic       supply_ok, // VDDD above about a quarter of VDDA, from the VDDD monitor (VDDA is not checked)
     input  logic       cmp,       // ramp passed the threshold
     output logic [4:0] code,
     output logic       bias_en,

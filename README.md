@@ -132,3 +132,5 @@ While designing, one block testbench runs at one corner with `make block BENCH=g
 | 1 | x | power-down: analog off, VDDD side and controller switched off, clock gated |
 | 0 | 0 | standby: bias, VCM and tail DAC on, filter, replica and comparator off |
 | 0 | 1 | wake-up (bias wait, five trials), then run with the code held |
+
+pd must stay high until VDDA and VDDD are both within their ranges. A wake-up while either supply is still ramping fails, because the code that it finds is held after the supplies settle, until the next wake-up. The VDDD monitor releases the controller once VDDD is above about a quarter of VDDA, and does not check VDDA.
