@@ -64,9 +64,9 @@ cwvcm vcm vssa 100f
 * BIAS HOLD
 * pd resets bias_en and filter_en together, and fen, with its many gates, falls last. The bias is
 * therefore held for 34 to 77 ns at 3.6 V after ben falls, so the filter is off with its nodes on
-* VCM before V_TAIL, V_LOAD and VCM go. The hold node falls through a weak nMOS, which rests low in
-* power-down and through a supply ramp. A weak pull-up there lost the node to gmin stepping. Placed
-* last, so the mismatch draws of every device above stay as they were.
+* VCM before V_TAIL, V_LOAD and VCM go. The hold node is discharged by the weak device, so it rests
+* low in power-down, through a supply ramp and in gmin stepping.
+* Keep these devices last, so the mismatch draws of every device above stay as they were.
 xpib benb ben vdda vdda sg13_hv_pmos w=1u l=0.5u
 xnib benb ben vssa vssa sg13_hv_nmos w=0.5u l=0.5u
 xpdl bdel benb vdda vdda sg13_hv_pmos w=2u l=0.5u
