@@ -63,17 +63,13 @@ cwvcm vcm vssa 100f
 
 * BIAS HOLD
 * pd resets bias_en and filter_en together, and fen, with its many gates, falls last. The bias is
-* therefore held for 34 to 77 ns at 3.6 V after ben falls, so the filter is off with its nodes on
-* VCM before V_TAIL, V_LOAD and VCM go. The hold node is discharged by the weak device, so it rests
-* low in power-down, through a supply ramp and in gmin stepping.
+* therefore held for 37 to 90 ns at 3.6 V after ben falls, so the filter is off with its nodes on
+* VCM before V_TAIL, V_LOAD and VCM go. bhold follows ben through the resistor at DC, so the
+* operating points see the same enable as without the hold.
 * Keep these devices last, so the mismatch draws of every device above stay as they were.
 xpib benb ben vdda vdda sg13_hv_pmos w=1u l=0.5u
 xnib benb ben vssa vssa sg13_hv_nmos w=0.5u l=0.5u
-xpdl bdel benb vdda vdda sg13_hv_pmos w=2u l=0.5u
-xndl bdel benb vssa vssa sg13_hv_nmos w=0.3u l=30u ; weak, sets the hold with xcdl
-xcdl bdel vssa cap_cmim w=7u l=7u
-xpo1 bdelb bdel vdda vdda sg13_hv_pmos w=1u l=0.5u
-xno1 bdelb bdel vssa vssa sg13_hv_nmos w=0.5u l=0.5u
-xpbh bhold bdelb vdda vdda sg13_hv_pmos w=2u l=0.5u ; drives the enables of three blocks
-xnbh bhold bdelb vssa vssa sg13_hv_nmos w=1u l=0.5u
+xpup bhold benb vdda vdda sg13_hv_pmos w=2u l=0.5u ; fast turn-on
+xrh bhold ben vssa rhigh w=0.5u l=100u ; 270 kohm, sets the hold with xch and the enable gates
+xch bhold vssa cap_cmim w=7u l=7u
 .ends kutra_doublet
