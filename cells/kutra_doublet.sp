@@ -63,7 +63,7 @@ cwvcm vcm vssa 100f
 
 * BIAS HOLD
 * pd resets bias_en and filter_en together, and fen, with its many gates, falls last. The bias is
-* therefore held for 37 to 90 ns at 3.6 V after ben falls, so the filter is off with its nodes on
+* therefore held for 35 to 90 ns at 3.6 V after ben falls, so the filter is off with its nodes on
 * VCM before V_TAIL, V_LOAD and VCM go. bhold follows ben through the resistor at DC, so the
 * operating points see the same enable as without the hold.
 * Keep these devices last, so the mismatch draws of every device above stay as they were.

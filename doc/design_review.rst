@@ -268,6 +268,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - P1
      - pd raised in run at ss, wcs, 125 C, 3.6 V: the bias stopped before the filter, and G1 reached 1.57 V.
      - high
-     - Bias held 34 to 77 ns after ben falls.
+     - Bias held 35 to 90 ns after ben falls.
      - Rows vce_max_power_down_run and vce_max_power_down_run_slow_hot.
      - Covered now.

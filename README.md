@@ -17,7 +17,7 @@ Each Gm cell (doublet_gm) holds two npn13G2 pairs with emitter ratios 4:1 and 1:
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuits, testbenches and configurations differ from this commit's in the bias hold of kutra_doublet, the power_down_run testbench and the integration method (`signoff run signoff/doublet.toml`, ended in SIGNOFF OPEN with only the model and flow rows failed, every one on the pending list). doublet_gm runs extracted in G1 to G4 and in the replica, and every other block runs on its schematic. output_noise_schematic runs doublet_gm on its schematic too. The schematic figures of the earlier commits after a slash were not run again for this commit, and the crossings note gives the schematic runs at the crossings. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress testbenches at 3.6 V in each corner. They were made with trapezoidal integration and without the bias hold, and have not been run again since. The power_down_run rows come from `signoff sim signoff/doublet.toml power_down_run --corner CORNER --at vdd=3.6` of this commit, with Gear integration (note on a power-down from run).
+The figures come from the clean-clone `.ci/run` of commit 4b3fec3 (`signoff run signoff/doublet.toml`, ended in SIGNOFF OPEN with only the model and flow rows failed, every one on the pending list). The commits after it change documents and one comment in kutra_doublet, and no circuit, testbench or configuration. doublet_gm runs extracted in G1 to G4 and in the replica, and every other block runs on its schematic. output_noise_schematic runs doublet_gm on its schematic too. The schematic figures of the earlier commits after a slash were not run again for this commit, and the crossings note gives the schematic runs at the crossings. The logic rows come from the RTL. The Verilog-A model is not built, so no figure here comes from a model. Supplies are 3.3/1.2 V at typical (tt, 27 C), 3.0/1.08 V at slow_cold (ss, -40 C) and 3.6/1.32 V at fast_hot (ff, 125 C), with the stress and power_down_run testbenches at 3.6 V in each corner.
 
 | row | limit | typical | slow_cold | fast_hot | testbench | status |
 |---|---|---|---|---|---|---|
@@ -32,11 +32,11 @@ The figures come from the clean-clone `.ci/run` of commit 62f6f9d, whose circuit
 | output_noise, 10 kHz to 100 MHz (uV) | at most 150 | 85.4 | 77.3 | 99.3 | noise | met |
 | output_noise_schematic (uV) | at most 150 | 86.3 (15) | 77.9 (25) | 100.6 (7) | noise_schematic | met |
 | enabled_current, both supplies (mA) | at most 1.7 | 1.66 | | | supply_on | met |
-| powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.69 | supply_off, logic on standard-cell transistors | met |
-| vce_max, every npn13G2 at 3.6 V, VDDA ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress | met |
-| vce_max_digital_first, own row, VDDD ramped first (V) | at most 1.5 | 1.286 | 1.278 | 1.349 | stress_digital_first | met |
-| vce_max_power_down_run, pd raised in run with en high, at 3.6 V (V) | at most 1.5 | 1.203 | 1.172 | 1.350 | power_down_run (signoff sim of this commit) | met |
-| vce_max_power_down_run_slow_hot, own row (V) | at most 1.5 | | 1.344 at 125 C, 3.6 V | | power_down_run (signoff sim of this commit) | met |
+| powerdown_current, both supplies, clock running (uA) | at most 2 | | | 0.70 | supply_off, logic on standard-cell transistors | met |
+| vce_max, every npn13G2 at 3.6 V, VDDA ramped first (V) | at most 1.5 | 1.289 | 1.276 | 1.350 | stress | met |
+| vce_max_digital_first, own row, VDDD ramped first (V) | at most 1.5 | 1.289 | 1.276 | 1.350 | stress_digital_first | met |
+| vce_max_power_down_run, pd raised in run with en high, at 3.6 V (V) | at most 1.5 | 1.203 | 1.172 | 1.350 | power_down_run | met |
+| vce_max_power_down_run_slow_hot, own row (V) | at most 1.5 | | 1.344 at 125 C, 3.6 V | | power_down_run | met |
 | cmfb_phase_margin, two cells on each node (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cmfb, real bias at the code found | met |
 | cmfb_phase_margin_fast_cold_high_supply, own row (deg) | at least 45 | | | 46.6 (8) at -40 C, 3.6 V | cmfb | met |
 | cell_cmfb_phase_margin, signoff/doublet_gm.toml (deg) | at least 45 | 56.1 | 59.6 | 52.7 | cell_cmfb | met |
@@ -52,38 +52,40 @@ The drawn cell passes the kit's DRC decks with no error and matches its schemati
 
 signoff's extraction writes each npn13G2 without the schematic's selft=0, which turns the kit's self-heating back on and stopped the power-down operating point in some mismatch samples. `make extracted` copies the extraction with selft=0 added (tools/extracted_selft.py), both configurations simulate that copy, and signoff matches it against the schematic. The whole-circuit command testbenches run a wake-up once more at the default gmin when its power-down operating point stops at the configured 1e-14 S, and their static decks fall back on a 2 us transient for the operating point at the code found (notes in doc). Every transient uses Gear integration, because the trapezoidal rule stopped whole-circuit transients with a time step too small in the PTAT core as the comparator latch fired.
 
-Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). When pd rises in run, the controller drops bias_en and filter_en together, and the IP holds the bias, VCM and the gate lines for 34 to 77 ns after bias_en falls, so the filter is off with its nodes on VCM before they go (note on a power-down from run). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C). The whole circuit was run again at the eight crossings of the supply, temperature and passive corners (calibration, wakeup, hd3 and noise at all eight, both stress orders at the four with VDDA at 3.6 V, schematic, crossings note), and every figure there meets its limit except the calibration at ss, wcs, 125 C and 3.0 V.
+Each doublet_gm switches its tails, its CMFB tail and its loads in their drains, so the gate lines V_TAIL and V_LOAD never move when a cell starts and every tail sees the same VGS. The filter and replica start 20 cycles after en, the load switches close about 20 ns after the tail switches, and the output buffer connects its bases over about 100 ns (note on HBT VCE at the filter start). When pd rises in run, the controller drops bias_en and filter_en together, and the IP holds the bias, VCM and the gate lines for 35 to 90 ns after bias_en falls, so the filter is off with its nodes on VCM before they go (note on a power-down from run). The calibration finds codes 8 to 26 at the corners on the extracted cell and 13 to 17 over the ten mismatch samples at typical. The PTAT core (4 against 32 units) and the rematched tail DAC spread the code needed by 1.03 codes (sigma, ten dac_law samples). The VDDD monitor trips against a switched rhigh divider of VDDA and releases in 11 to 23 ns. The review of this change is in the design review (W1 to W7). At ss with wcs passives, 125 C and VDDA 3.0 V the filter's common mode sagged by up to 0.6 V at high codes, because the CMFB tail lost current to a source switch and the load reference's sink ran out of headroom. The CMFB tail is now switched in its drain and the load reference follower is wider, and the cm_static block testbench shows node 1 within 95 mV of VCM at code 31 there (note on the common mode at ss, wcs and 125 C). The whole circuit was run again at the eight crossings of the supply, temperature and passive corners (calibration, wakeup, hd3 and noise at all eight, both stress orders at the four with VDDA at 3.6 V, schematic, crossings note), and every figure there meets its limit except the calibration at ss, wcs, 125 C and 3.0 V.
 
 Rows and parts that are not met or not built stay on the pending list (`signoff/pending`), which CI prints:
 
 - At ss with wcs passives, 125 C and VDDA 3.0 V, a legal operating point, the calibration runs to code 31 and the corner ends at 21.07 MHz (schematic). The common mode there is repaired, but the replica reads Gm about 10 % lower than the filter at 125 C, partly because the chopper swap loses more of the ramp when hot. One attempt is recorded.
 - The model rows and the flow rows are not measured, because the Verilog-A model and the OpenROAD flow of the controller are not built.
 - Under mismatch the code needed at typical spreads by -1.4 to +2.2 codes over ten samples, so slow_cold, which calibrates to code 26 on the extracted cell, would keep fewer than four codes at the top. Centring the law waits for the replica's tracking at 125 C, because the ss, wcs, 125 C point already runs out of codes at the top.
-- A whole `.ci/run` took 388 minutes of user time and 78 minutes of wall time on 8 cores, far above the 150 minutes of CPU time it must fit on a 2-core machine (CPU time, below).
+- A whole `.ci/run` took 246 minutes of user time and 37.5 minutes of wall time on 8 cores, above the 150 minutes of CPU time it must fit on a 2-core machine (CPU time, below).
 - There is no own script for LU.b and the wide-metal spacing rules, and none will be written: signoff's drc runs the kit's main and maximal KLayout decks, which contain them, and the project writes no check that signoff makes.
 
 The datasheet, the model with its planted fault, the logic's planted fault and the make targets of the measurement code are listed there too. The design notes in doc hold the degeneration trade, the error budget, the fc_mismatch runs, the crossings, the PTAT matching and the design review.
 
 ## CPU time
 
-The clean-clone `.ci/run` of commit 62f6f9d took 78.4 minutes of wall time and 388 minutes of user time on the eight cores of this machine. During its first 45 minutes three to five other ngspice runs shared the cores with it. Each testbench's time below is the span of its run folder in that run (first file to last), with eight to thirteen runs sharing the cores, so the CPU time of a run is about 0.7 to 0.9 of it. This machine ran the same decks 2 to 2.4 times slower than in the runs of the earlier commits, so the times are not comparable with the earlier table.
+The clean-clone `.ci/run` of commit 4b3fec3 took 37.5 minutes of wall time and 246 minutes of user time (14769 s, /usr/bin/time) on the eight cores of this machine. Two other ngspice runs shared the cores with it during its first 20 minutes. Each testbench's time below is the span of its run folder in that run (first file to last), with eight to ten runs sharing the eight cores, so it is close to the CPU time of the run. The spans add up to 260 minutes, and the share is the testbench's part of that sum.
 
-| testbench | runs in a whole sign-off | time of one run |
-|---|---|---|
-| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 426 to 734 s |
-| hd3 | 3 corners | 702 to 767 s |
-| noise, noise_schematic | 3 corners each | 638 to 692 s, 505 to 520 s |
-| cmfb | 3 corners and 1 crossing row | 412 to 581 s |
-| cell_cmfb in signoff/doublet_gm.toml | 3 corners | 255 s for the spec check |
-| wakeup | 3 corners | 967 to 1015 s |
-| supply_on, own deck that stops 800 ns after cal_done | typical | 702 s |
-| supply_off | fast_hot | 692 s |
-| stress, VDDA ramped first | 3 corners at 3.6 V | 1520 to 1576 s |
-| stress_digital_first, VDDD ramped first | 3 corners at 3.6 V | 1134 to 1256 s |
-| startup, and the planted PTAT fault | 3 corners each | 40 to 51 s |
-| logic, logic_reset | once each | under 1 s each |
+| testbench | runs in a whole sign-off | time of one run | share |
+|---|---|---|---|
+| calibration | 3 corners, 2 crossing rows, 10 mismatch samples | 221 to 419 s | 34 % |
+| hd3 | 3 corners | 285 to 291 s | 6 % |
+| noise | 3 corners | 260 to 269 s | 5 % |
+| noise_schematic | 3 corners | 173 to 183 s | 3 % |
+| cmfb | 3 corners and 1 crossing row | 225 to 247 s | 6 % |
+| cell_cmfb in signoff/doublet_gm.toml | 3 corners | 147 to 149 s | 3 % |
+| wakeup | 3 corners | 378 to 420 s | 8 % |
+| supply_on, own deck that stops 800 ns after cal_done | typical | 291 s | 2 % |
+| supply_off | fast_hot | 273 s | 2 % |
+| stress, VDDA ramped first | 3 corners at 3.6 V | 692 to 703 s | 13 % |
+| stress_digital_first, VDDD ramped first | 3 corners at 3.6 V | 565 to 642 s | 12 % |
+| power_down_run | 3 corners and 1 crossing row at 3.6 V | 232 to 264 s | 6 % |
+| startup, and the planted PTAT fault | 3 corners each | 9 to 11 s | under 1 % |
+| logic, logic_reset | once each | under 1 s each | under 1 % |
 
-The spec check of signoff/doublet.toml took 4381 s. Splitting stress into its two supply orders lets the two halves run in parallel, and the whole-circuit transients take steps of up to 2 ns where the clock edges allow, which cut the time points of a wake-up by about half with the same codes, corners, wake times, gain and HD3 (stress keeps its 0.5 ns step, note on the stress testbench's time step). A whole `.ci/run` is still far above the 30 minutes aimed at on 8 cores, and on a 2-core machine it would not fit CI's 120 minutes. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results, and cell_cmfb runs the cmfb command again on the same extracted cell for the drawn cell's own configuration.
+The spec check of signoff/doublet.toml took 2064 s. The run of commit 62f6f9d took 388 minutes of user time, on a machine that ran the same decks about twice as slowly and with more runs sharing the cores, so the two tables do not compare. Gear integration costs somewhat more than the trapezoidal rule: power_down_run at fast_hot and slow_cold (two runs each, signoff sim, with other runs on the machine) took 613 and 694 s of user time with Gear against 544 and 536 s before. A whole `.ci/run` is still above the 30 minutes aimed at on 8 cores, and its 246 minutes of CPU time exceed the 150 minutes that fit CI's 120 minutes on a 2-core machine. The tail DAC's 96 converter HBTs and the PTAT core's 36 bring the whole circuit to 206 HBTs. Every command testbench that measures after a wake-up (calibration, hd3, noise, noise_schematic, cmfb, cell_cmfb) runs its own wake-up, because testbenches share no results, and cell_cmfb runs the cmfb command again on the same extracted cell for the drawn cell's own configuration.
 
 ## Using it
 

@@ -240,15 +240,14 @@ At 4.15 us en has just fallen at the end of the overload, at 2.17 us the calibra
 
 ### Power-down from run (power_down_run)
 
-power_down_run wakes the circuit from power-down with en high, runs at the code found with 30 mV held and raises pd at 1.8 us with en still high. It was run at the four crossings with VDDA at 3.6 V once the bias hold and gear integration were in (note on a power-down from run). The limit is 1.5 V.
+power_down_run wakes the circuit from power-down with en high, runs at the code found with 30 mV held and raises pd at 1.8 us with en still high. It was run at the four crossings with VDDA at 3.6 V once the bias hold and Gear integration were in (note on a power-down from run). The limit is 1.5 V.
 
 | Figure | Unit | ss_cold_high_supply | tt_high_supply | ss_passives_bcs | ff_cold_high_supply |
 |---|---|---|---|---|---|
 | code | | 24 | 15 | 8 | 15 |
-| bias_hold_ns | ns | 45.7 | 48.5 | 65.3 | 33.9 |
-| vce_max_v | V | 1.175 | 1.206 | 1.309 | 1.342 |
+| bias_hold_ns | ns | 90.4 | 62.0 | 35.2 | 74.4 |
+| vce_max_v | V | 1.177 | 1.206 | 1.309 | 1.342 |
 | where | | out_buffer xqn2, 4.9 ns after the pd edge | comparator xq2, 0.83 us | comparator xq2, 0.83 us | G2 unit (xfilter.x2.xq5), 0.66 us |
-| CPU time | s | 278 | 267 | 254 | 276 |
 
 ### Filter at the code found (hd3, noise)
 
